@@ -1,0 +1,94 @@
+iron-retain leakage probe
+* -----------------------------------------------------------------------------
+* leakage_probe.sp   off current of single devices
+* -----------------------------------------------------------------------------
+* The runner fills in @PDK_ROOT@, @CORNER@ and @TEMPERATURES@ and runs one copy
+* per model corner.
+
+.lib "@PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice" @CORNER@
+
+* The default gmin of 1e-12 S would add about 1.8 pA per node at 1.8 V, which
+* is more than the currents measured here.
+.option gmin=1e-18
+
+* -----------------------------------------------------------------------------
+* Supplies
+* -----------------------------------------------------------------------------
+vdd   vdd   0   1.8
+
+* -----------------------------------------------------------------------------
+* Devices, W 0.42 um, contacted ends 0.29 um long
+* -----------------------------------------------------------------------------
+
+* nfet_01v8, L 0.15
+vd1   d1    0   1.8
+vs1   s1    0   0
+x1    d1    0   s1   0     sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* nfet_01v8, L 0.50
+vd2   d2    0   1.8
+vs2   s2    0   0
+x2    d2    0   s2   0     sky130_fd_pr__nfet_01v8     w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* two nfet_01v8 in series, L 0.15
+* The inner node is an uncontacted diffusion 0.21 um long (minimum poly
+* spacing). Each device takes half of it, counting the gate edge in the
+* perimeter as the models expect.
+vd3   d3    0   1.8
+vs3   s3    0   0
+x3a   d3    0   m3   0     sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.42 ps=0.63
+x3b   m3    0   s3   0     sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.0441 as=0.1218 pd=0.63 ps=1.42
+
+* pfet_01v8, L 0.15
+vd4   d4    0   0
+vs4   s4    0   1.8
+x4    d4    vdd s4   vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* pfet_01v8_hvt, L 0.15
+vd5   d5    0   0
+vs5   s5    0   1.8
+x5    d5    vdd s5   vdd   sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* pfet_01v8_hvt, L 0.35
+vd6   d6    0   0
+vs6   s6    0   1.8
+x6    d6    vdd s6   vdd   sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* -----------------------------------------------------------------------------
+* Operating points
+* -----------------------------------------------------------------------------
+* Every current is printed positive for the expected sense: into the nfet
+* drain and out of its source, out of the pfet drain and into its source.
+* The temperature is set after reset because reset restores it.
+.control
+set num_threads=1
+set numdgt=7
+foreach celsius @TEMPERATURES@
+  reset
+  option temp=$celsius
+
+  op
+
+  let id_nfet_01v8_l0p15_t{$celsius}       = -i(vd1)
+  let is_nfet_01v8_l0p15_t{$celsius}       =  i(vs1)
+  let id_nfet_01v8_l0p50_t{$celsius}       = -i(vd2)
+  let is_nfet_01v8_l0p50_t{$celsius}       =  i(vs2)
+  let id_nfet_01v8_stack2_l0p15_t{$celsius} = -i(vd3)
+  let is_nfet_01v8_stack2_l0p15_t{$celsius} =  i(vs3)
+  let id_pfet_01v8_l0p15_t{$celsius}       =  i(vd4)
+  let is_pfet_01v8_l0p15_t{$celsius}       = -i(vs4)
+  let id_pfet_01v8_hvt_l0p15_t{$celsius}   =  i(vd5)
+  let is_pfet_01v8_hvt_l0p15_t{$celsius}   = -i(vs5)
+  let id_pfet_01v8_hvt_l0p35_t{$celsius}   =  i(vd6)
+  let is_pfet_01v8_hvt_l0p35_t{$celsius}   = -i(vs6)
+
+  print id_nfet_01v8_l0p15_t{$celsius} is_nfet_01v8_l0p15_t{$celsius}
+  print id_nfet_01v8_l0p50_t{$celsius} is_nfet_01v8_l0p50_t{$celsius}
+  print id_nfet_01v8_stack2_l0p15_t{$celsius} is_nfet_01v8_stack2_l0p15_t{$celsius}
+  print id_pfet_01v8_l0p15_t{$celsius} is_pfet_01v8_l0p15_t{$celsius}
+  print id_pfet_01v8_hvt_l0p15_t{$celsius} is_pfet_01v8_hvt_l0p15_t{$celsius}
+  print id_pfet_01v8_hvt_l0p35_t{$celsius} is_pfet_01v8_hvt_l0p35_t{$celsius}
+end
+.endc
+
+.end

@@ -1,0 +1,737 @@
+#!/usr/bin/env tclsh
+# -----------------------------------------------------------------------------
+# leakage_probe.tcl   off current of single devices
+# -----------------------------------------------------------------------------
+
+namespace eval probe {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable command "tclsh benches/leakage_probe.tcl"
+
+    # device, label, instance in the deck
+    variable devices {
+        nfet_01v8_l0p15         {nfet_01v8, L 0.15 um}               x1
+        nfet_01v8_l0p50         {nfet_01v8, L 0.50 um}               x2
+        nfet_01v8_stack2_l0p15  {two nfet_01v8 in series, L 0.15 um} {x3a x3b}
+        pfet_01v8_l0p15         {pfet_01v8, L 0.15 um}               x4
+        pfet_01v8_hvt_l0p15     {pfet_01v8_hvt, L 0.15 um}           x5
+        pfet_01v8_hvt_l0p35     {pfet_01v8_hvt, L 0.35 um}           x6
+    }
+
+    # table columns, model section and temperature in C
+    variable columns {
+        tt 27
+        tt 125
+        ss 125
+        ff 125
+        sf 125
+        fs 125
+    }
+
+    variable bias 1.8
+    variable factor 1.5
+    variable witness {
+        device   pfet_01v8_hvt_l0p15
+        corner   tt
+        celsius  27
+    }
+}
+
+source [file join $probe::root char ngspice.tcl]
+
+# =============================================================================
+# Set-up
+# =============================================================================
+
+proc probe::pool_size {arguments} {
+    set size 2
+    if {[info exists ::env(IR_JOBS)] && $::env(IR_JOBS) ne ""} {
+        set size $::env(IR_JOBS)
+    }
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments option]
+        switch -- $option {
+            -jobs {
+                if {[llength $arguments] == 0} {
+                    error "-jobs needs a count"
+                }
+                set arguments [lassign $arguments size]
+            }
+            default {
+                error "unknown option \"$option\" (only -jobs N is known)"
+            }
+        }
+    }
+    if {![string is integer -strict $size] || $size < 1} {
+        error "job count must be a whole number of at least 1, not \"$size\""
+    }
+    return $size
+}
+
+proc probe::library {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    set path [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $path]} {
+        error "model library $path is missing"
+    }
+    return $path
+}
+
+proc probe::read_file {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc probe::write_file {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path.new w]
+    puts -nonewline $handle $text
+    close $handle
+    file rename -force $path.new $path
+}
+
+proc probe::corners {} {
+    variable columns
+    set result [dict create]
+    foreach {corner celsius} $columns {
+        dict lappend result $corner $celsius
+    }
+    return $result
+}
+
+proc probe::run_name {program} {
+    set date [exec date -u +%Y-%m-%dT%H:%MZ]
+    set cores [string trim [exec nproc]]
+    return "$date, [ngspice::version $program], $cores host cores"
+}
+
+# Instance parameters of the deck, in um and um^2 as written there.
+proc probe::instances {deck} {
+    set result [dict create]
+    foreach line [split $deck \n] {
+        if {![regexp -nocase {^(x\w+)\s} $line -> name]} {
+            continue
+        }
+        set values [dict create]
+        if {[regexp {^(?:\S+\s+)*?([^\s=]+)\s+\w+=} $line -> subckt]} {
+            dict set values subckt $subckt
+        }
+        foreach {-> key value} [regexp -all -inline {(\w+)=(\S+)} $line] {
+            dict set values [string tolower $key] $value
+        }
+        foreach key {subckt w l ad as pd ps} {
+            if {![dict exists $values $key]} {
+                error "instance $name in the deck has no $key"
+            }
+        }
+        dict set result [string tolower $name] $values
+    }
+    return $result
+}
+
+# =============================================================================
+# Results
+# =============================================================================
+
+proc probe::names {corner} {
+    variable devices
+    variable witness
+    set names {}
+    foreach celsius [dict get [corners] $corner] {
+        foreach {device label instance} $devices {
+            lappend names id_${device}_t$celsius
+        }
+        if {$corner eq [dict get $witness corner] && $celsius == [dict get $witness celsius]} {
+            lappend names is_[dict get $witness device]_t$celsius
+        }
+    }
+    return $names
+}
+
+# Checks one corner's run and adds its currents to results.
+proc probe::collect {results corner log status} {
+    if {$status eq ""} {
+        error "corner $corner did not run"
+    }
+    if {$status != 0} {
+        error "ngspice for corner $corner exited with status $status, see $log"
+    }
+    set run [ngspice::read_log $log [names $corner]]
+    set wanted [dict get [corners] $corner]
+    set seen [dict get $run temperatures]
+    if {[llength $seen] != [llength $wanted]} {
+        error "corner $corner ran at [llength $seen] temperatures, not [llength $wanted], see $log"
+    }
+    foreach want $wanted got $seen {
+        if {abs($want - $got) > 1e-6} {
+            error "corner $corner ran at $got C where $want C was set, see $log"
+        }
+    }
+    dict for {name value} [dict get $run values] {
+        if {$value <= 0} {
+            error "$name is $value A in corner $corner, not a current of the expected sense"
+        }
+        regexp {^(i[ds])_(\w+)_t(\d+)$} $name -> kind device celsius
+        dict set results $kind $device $corner $celsius $value
+    }
+    return $results
+}
+
+# Every device at every column, or an error naming the first gap.
+proc probe::complete {results} {
+    variable devices
+    variable columns
+    foreach {device label instance} $devices {
+        foreach {corner celsius} $columns {
+            if {![dict exists $results id $device $corner $celsius]} {
+                error "no result for $device at $corner $celsius C"
+            }
+            set value [dict get $results id $device $corner $celsius]
+            if {![string is double -strict $value] || $value <= 0} {
+                error "result for $device at $corner $celsius C is \"$value\""
+            }
+        }
+    }
+}
+
+proc probe::describe {device} {
+    variable devices
+    foreach {name label instance} $devices {
+        if {$name eq $device} {
+            return [list $label $instance]
+        }
+    }
+    error "unknown device $device"
+}
+
+# How the sf and fs sections skew the devices, read from the results at 125 C
+# because the comment in the model library states the opposite of what the
+# sections do.
+proc probe::skew_note {results} {
+    set nfet [dict get $results id nfet_01v8_l0p15]
+    set pfet [dict get $results id pfet_01v8_l0p15]
+    set fasterN [expr {[dict get $nfet sf 125] > [dict get $nfet fs 125]}]
+    set fasterP [expr {[dict get $pfet sf 125] > [dict get $pfet fs 125]}]
+    if {$fasterN && !$fasterP} {
+        return "Note that the sf section gives the faster nfet and the slower pfet\
+                (higher and lower off current), the opposite of the comment in the\
+                library."
+    } elseif {!$fasterN && $fasterP} {
+        return "The sf section gives the slower nfet and the faster pfet, as the\
+                comment in the library says."
+    }
+    return "The sf and fs sections do not skew the nfet and pfet in opposite\
+            directions in these results."
+}
+
+# Three significant figures in fA, pA, nA or uA.
+proc probe::format_current {amps} {
+    if {![string is double -strict $amps] || !($amps > 0) || $amps == Inf} {
+        error "cannot format \"$amps\" as a current"
+    }
+    set rounded [format %.3g $amps]
+    foreach {scale unit} {1e-15 fA 1e-12 pA 1e-9 nA 1e-6 uA} {
+        set value [expr {$rounded / $scale}]
+        if {$value < 999.5} {
+            break
+        }
+    }
+    if {$value >= 100.0} {
+        return [format "%.0f %s" $value $unit]
+    } elseif {$value >= 10.0} {
+        return [format "%.1f %s" $value $unit]
+    }
+    return [format "%.2f %s" $value $unit]
+}
+
+# =============================================================================
+# Second source
+# =============================================================================
+
+# Evaluates a SPICE expression of numbers, parameters and + - * / ( ).
+proc probe::evaluate {text parameters {depth 0}} {
+    if {$depth > 20} {
+        error "parameter expression nests too deep: $text"
+    }
+    set text [string trim $text "{} \t"]
+    set pattern {[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?|[A-Za-z_]\w*|\S}
+    set parts {}
+    foreach token [regexp -all -inline $pattern $text] {
+        if {[regexp {^[0-9.]} $token]} {
+            lappend parts [scan $token %g]
+        } elseif {[regexp {^[A-Za-z_]} $token]} {
+            set key [string tolower $token]
+            if {![dict exists $parameters $key]} {
+                error "unknown parameter $token in \"$text\""
+            }
+            lappend parts ([evaluate [dict get $parameters $key] $parameters [expr {$depth + 1}]])
+        } elseif {$token in {+ - * / ( )}} {
+            lappend parts $token
+        } else {
+            error "cannot evaluate \"$text\""
+        }
+    }
+    return [expr [join $parts " "]]
+}
+
+# Parameters set by a section of the model library and the fet parameter file
+# it includes. Only the braced part of each value is kept, because the terms
+# after it are Monte Carlo terms that the section switches off.
+proc probe::section {library corner} {
+    set inside 0
+    set parameters [dict create]
+    set fet ""
+    set models ""
+    foreach line [split [read_file $library] \n] {
+        if {[regexp "^\\.lib\\s+$corner\\s*\$" $line]} {
+            set inside 1
+        } elseif {!$inside} {
+            continue
+        } elseif {[regexp "^\\.endl\\s+$corner\\s*\$" $line]} {
+            break
+        } elseif {[regexp {^\.param\s+(\w+)\s*=\s*(\S+)} $line -> key value]} {
+            dict set parameters [string tolower $key] $value
+        } elseif {[regexp {^\.include\s+(\S*parameters_fet\S*)} $line -> path]} {
+            set fet [file join [file dirname $library] $path]
+        } elseif {[regexp {^\.include\s+(\S*models_fet\S*)} $line -> path]} {
+            set models [file join [file dirname $library] $path]
+        }
+    }
+    if {!$inside} {
+        error "model library has no section $corner"
+    }
+    if {$fet eq "" || $models eq ""} {
+        error "section $corner includes no fet parameter or fet model file"
+    }
+    foreach line [split [read_file $fet] \n] {
+        if {[regexp {^\.param\s+(\w+)\s*=\s*(\{[^\}]*\}|\S+)} $line -> key value]} {
+            dict set parameters [string tolower $key] $value
+        }
+    }
+    return [dict create parameters $parameters models $models fet $fet]
+}
+
+# The bin of the subcircuit's model that covers w and l (in um).
+proc probe::model_card {models subckt w l} {
+    set text [read_file $models]
+    if {![regexp -indices "\\.subckt\\s+$subckt\\s" $text range]} {
+        error "no subcircuit $subckt in $models"
+    }
+    set start [lindex $range 0]
+    set end [string first ".ends" $text $start]
+    set body [string range $text $start $end]
+    if {![regexp -line {^[mM]\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+(\w+)\s} $body -> base]} {
+        error "no transistor in subcircuit $subckt"
+    }
+
+    # every bin of that model, with continuation lines joined
+    set width [expr {$w * 1e-6}]
+    set length [expr {$l * 1e-6}]
+    set found {}
+    set pattern "(?n)^\\.model\\s+($base\\.\\d+)\\s+\\w+\\s*\\n((?:\\+.*\\n)*)"
+    set assignment {(\w+)\s*=\s*(\{[^\}]*\}|[^\s+]\S*)}
+    foreach {-> name lines} [regexp -all -inline $pattern $text] {
+        set card [dict create]
+        foreach {-> key value} [regexp -all -inline $assignment [string map {\n+ " "} $lines]] {
+            dict set card [string tolower $key] $value
+        }
+        set inside 1
+        foreach {size low high} [list $length lmin lmax $width wmin wmax] {
+            if {![dict exists $card $low] || ![dict exists $card $high]} {
+                set inside 0
+                break
+            }
+            set low [dict get $card $low]
+            set high [dict get $card $high]
+            if {$size < $low * (1 - 1e-6) || $size >= $high * (1 - 1e-6)} {
+                set inside 0
+            }
+        }
+        if {$inside} {
+            lappend found $name $card
+        }
+    }
+    if {[llength $found] != 2} {
+        error "[expr {[llength $found] / 2}] bins of $base cover W $w um L $l um"
+    }
+    return $found
+}
+
+# Drain-to-body current of a pfet or nfet that is off (Vgs 0, Vds = Vdb =
+# bias), from the model card. GIDL follows the BSIM4 GIDL term, the junction
+# its saturation current scaled from tnom.
+proc probe::drain_body_estimate {card parameters geometry celsius bias} {
+    foreach key {toxe agidl bgidl cgidl egidl jss jsws tnom} {
+        if {![dict exists $card $key]} {
+            error "model card has no $key"
+        }
+    }
+    foreach key {ll lw lwl wl ww wwl wlc wwc wwlc} {
+        if {[dict exists $card $key] && [evaluate [dict get $card $key] $parameters] != 0} {
+            error "model card sets $key, which the estimate does not cover"
+        }
+    }
+    set value [dict create]
+    foreach {key fallback} {
+        toxe 0 agidl 0 bgidl 0 cgidl 0 egidl 0 jss 0 jsws 0 tnom 27
+        lint 0 wint 0 xl 0 xw 0 binunit 1 permod 1
+        lagidl 0 wagidl 0 pagidl 0 lbgidl 0 wbgidl 0 pbgidl 0
+        lcgidl 0 wcgidl 0 pcgidl 0 legidl 0 wegidl 0 pegidl 0
+        jswgs 0 njs 1 xtis 3
+    } {
+        if {[dict exists $card $key]} {
+            dict set value $key [evaluate [dict get $card $key] $parameters]
+        } else {
+            dict set value $key $fallback
+        }
+    }
+    dict with value {}
+
+    # drain side falls back to the source side
+    foreach {drain source} {jsd jss jswd jsws jswgd jswgs njd njs xtid xtis} {
+        if {[dict exists $card $drain]} {
+            set $drain [evaluate [dict get $card $drain] $parameters]
+        } else {
+            set $drain [set $source]
+        }
+    }
+    if {[dict exists $card dwj]} {
+        set dwj [evaluate [dict get $card dwj] $parameters]
+    } elseif {[dict exists $card dwc]} {
+        set dwj [evaluate [dict get $card dwc] $parameters]
+    } else {
+        set dwj $wint
+    }
+
+    # geometry in metres
+    set w [expr {[dict get $geometry w] * 1e-6 + $xw}]
+    set l [expr {[dict get $geometry l] * 1e-6 + $xl}]
+    set ad [expr {[dict get $geometry ad] * 1e-12}]
+    set pd [expr {[dict get $geometry pd] * 1e-6}]
+
+    # binned GIDL parameters
+    set leff [expr {$l - 2.0 * $lint}]
+    set weff [expr {$w - 2.0 * $wint}]
+    set unit [expr {$binunit == 1 ? 1e-6 : 1.0}]
+    set inverseL [expr {$unit / $leff}]
+    set inverseW [expr {$unit / $weff}]
+    set inverseLW [expr {$unit * $unit / ($leff * $weff)}]
+    foreach key {agidl bgidl cgidl egidl} {
+        set $key [expr {[set $key] + [set l$key] * $inverseL + [set w$key] * $inverseW
+                        + [set p$key] * $inverseLW}]
+    }
+
+    # GIDL
+    set weffcj [expr {$w - 2.0 * $dwj}]
+    set field [expr {($bias - $egidl) / (3.0 * $toxe)}]
+    set gidl 0.0
+    if {$agidl > 0 && $bgidl > 0 && $cgidl > 0 && $field > 0} {
+        set cube [expr {$bias ** 3}]
+        set gidl [expr {$agidl * $weffcj * $field * exp(-$bgidl / $field) * $cube / ($cgidl + $cube)}]
+    }
+
+    # drain junction
+    set boltzmann 8.617087e-5
+    set kelvin [expr {$celsius + 273.15}]
+    set nominal [expr {$tnom + 273.15}]
+    set gap [expr {1.16 - 7.02e-4 * $kelvin ** 2 / ($kelvin + 1108.0)}]
+    set gapNominal [expr {1.16 - 7.02e-4 * $nominal ** 2 / ($nominal + 1108.0)}]
+    set exponent [expr {$gapNominal / ($boltzmann * $nominal) - $gap / ($boltzmann * $kelvin)
+                        + $xtid * log($kelvin / $nominal)}]
+    set scale [expr {exp($exponent / $njd)}]
+    set perimeter [expr {$permod == 0 ? $pd : max(0.0, $pd - $weffcj)}]
+    set saturation [expr {($jsd * $ad + $jswd * $perimeter + $jswgd * $weffcj) * $scale}]
+    set junction [expr {$saturation * (1.0 - exp(-$bias / ($njd * $boltzmann * $kelvin)))}]
+
+    return [dict create gidl $gidl junction $junction total [expr {$gidl + $junction}]]
+}
+
+# Ratio of probe to estimate, or an error when it lies outside 1/factor..factor.
+proc probe::compare {probe estimate factor} {
+    foreach {name value} [list probe $probe estimate $estimate] {
+        if {![string is double -strict $value] || !($value > 0)} {
+            error "second source: $name current is \"$value\", not a positive number"
+        }
+    }
+    set ratio [expr {double($probe) / $estimate}]
+    if {$ratio > $factor || $ratio < 1.0 / $factor} {
+        set message "second source: probe %.4g A and estimate %.4g A differ by a\
+                     ratio of %.3f, outside a factor of %g"
+        error [format $message $probe $estimate $ratio $factor]
+    }
+    return $ratio
+}
+
+proc probe::second_source {library results instances} {
+    variable witness
+    variable bias
+    variable factor
+    dict with witness {}
+
+    set geometry [dict get $instances [lindex [describe $device] 1]]
+    set section [section $library $corner]
+    set card [model_card [dict get $section models] [dict get $geometry subckt] \
+                  [dict get $geometry w] [dict get $geometry l]]
+    lassign $card name card
+    set estimate [drain_body_estimate $card [dict get $section parameters] $geometry $celsius $bias]
+
+    set drain [dict get $results id $device $corner $celsius]
+    set source [dict get $results is $device $corner $celsius]
+    set probe [expr {$drain - $source}]
+    set ratio [compare $probe [dict get $estimate total] $factor]
+
+    set root [file dirname $library]
+    return [dict create card $name \
+                models [string range [dict get $section models] [string length $root/] end] \
+                fet [string range [dict get $section fet] [string length $root/] end] \
+                drain $drain source $source probe $probe ratio $ratio \
+                gidl [dict get $estimate gidl] junction [dict get $estimate junction] \
+                estimate [dict get $estimate total]]
+}
+
+# =============================================================================
+# Documents
+# =============================================================================
+
+proc probe::csv {run results} {
+    variable command
+    variable devices
+    variable columns
+
+    complete $results
+
+    set lines [list \
+        "# Generated by \"$command\", do not edit." \
+        "# Run $run." \
+        device,corner,temperature_c,current_a]
+    foreach {device label instance} $devices {
+        foreach {corner celsius} $columns {
+            lappend lines [format "%s,%s,%d,%.4e" $device $corner $celsius \
+                               [dict get $results id $device $corner $celsius]]
+        }
+    }
+    return [join $lines \n]\n
+}
+
+# Lines of at most width characters from a paragraph.
+proc probe::wrap {text {width 79}} {
+    # keep a value with its unit and both sides of an equals sign together
+    set words {}
+    foreach word [regexp -all -inline {\S+} $text] {
+        set bare [string trimright $word .,]
+        if {[llength $words] > 0
+                && ($bare in {V um um² S C A =} || [string match *= [lindex $words end]])} {
+            lset words end "[lindex $words end] $word"
+        } else {
+            lappend words $word
+        }
+    }
+
+    set lines {}
+    set line ""
+    foreach word $words {
+        if {$line eq ""} {
+            set line $word
+        } elseif {[string length "$line $word"] > $width} {
+            lappend lines $line
+            set line $word
+        } else {
+            append line " " $word
+        }
+    }
+    if {$line ne ""} {
+        lappend lines $line
+    }
+    return $lines
+}
+
+# A simple reStructuredText table from a header row and body rows.
+proc probe::rst_table {header rows} {
+    set widths {}
+    foreach cell $header {
+        lappend widths [string length $cell]
+    }
+    foreach row $rows {
+        set index 0
+        foreach cell $row {
+            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
+            incr index
+        }
+    }
+    set rule {}
+    foreach width $widths {
+        lappend rule [string repeat = $width]
+    }
+    set format [join [lmap width $widths {string cat %-${width}s}] "  "]
+    set lines [list [join $rule "  "] [string trimright [format $format {*}$header]] [join $rule "  "]]
+    foreach row $rows {
+        lappend lines [string trimright [format $format {*}$row]]
+    }
+    lappend lines [join $rule "  "]
+    return [lmap line $lines {string cat "   " $line}]
+}
+
+proc probe::rst {run results check geometry} {
+    variable command
+    variable devices
+    variable columns
+    variable bias
+    variable factor
+    variable witness
+
+    complete $results
+
+    # geometry as written in the deck
+    set contacted [dict get $geometry x1]
+    set inner [dict get $geometry x3a]
+    set width [dict get $contacted w]
+    set endLength [format %.2f [expr {[dict get $contacted ad] / $width}]]
+    set innerLength [format %.2f [expr {2.0 * [dict get $inner as] / $width}]]
+
+    set lines [list \
+        ".. Generated by \"$command\", do not edit." \
+        ".. Run $run." \
+        "" \
+        "Device off current" \
+        "==================" \
+        "" \
+        "1 Measurement" \
+        "-------------" \
+        ""]
+    lappend lines {*}[wrap "
+        Each device is biased off with the gate and body at the source and
+        $bias V between drain and source. The nfet drain is at $bias V with gate, source and body
+        at 0 V, and the pfet drain is at 0 V with gate, source and body at
+        $bias V. Every device is $width um wide. Its contacted ends are
+        $endLength um long, so AD = AS = [dict get $contacted ad] um² and
+        PD = PS = [dict get $contacted pd] um. The inner node of the series pair
+        is an uncontacted diffusion $innerLength um long shared by both gates.
+        Each device takes half of it, so AS of the upper and AD of the lower
+        device are [dict get $inner as] um² with a perimeter of
+        [dict get $inner ps] um, the gate edge included. The current given is
+        the one delivered to the drain terminal and includes the drain junction
+        and GIDL. It comes from an ngspice operating point on the sky130A
+        combined model library with gmin set to 1e-18 S. Corners are named by
+        their section in that library. [skew_note $results]"]
+
+    lappend lines "" "2 Off current" "-------------" ""
+    lappend lines {*}[wrap "Table 1 gives the drain current of each device,
+        from the run of $run."] ""
+    set header Device
+    foreach {corner celsius} $columns {
+        lappend header "$corner $celsius C"
+    }
+    set rows {}
+    foreach {device label instance} $devices {
+        set row [list $label]
+        foreach {corner celsius} $columns {
+            lappend row [format_current [dict get $results id $device $corner $celsius]]
+        }
+        lappend rows $row
+    }
+    lappend lines ".. table:: Table 1. Off current with $bias V between drain and source" "" {*}[rst_table $header $rows]
+
+    lappend lines "" "3 Second source" "---------------" ""
+    lappend lines {*}[wrap "
+        At [lindex [describe [dict get $witness device]] 0],
+        [dict get $witness corner] [dict get $witness celsius] C, the drain
+        current is split into the channel part, taken as the source current,
+        and the drain-to-body part, taken as drain less source current. At this
+        bias the drain-to-body part is almost all GIDL, so the estimate adds
+        the BSIM4 GIDL term to the drain junction saturation current. Both are
+        computed by the runner outside the simulator from model card
+        [dict get $check card] in [dict get $check models], with the tt values
+        of [dict get $check fet]. GIDL uses agidl, bgidl, cgidl and egidl with
+        their length and width terms, and toxe. The junction uses jss, jsws,
+        jswgs, njs, xtis and tnom with AD and PD as above. The run fails when
+        probe and estimate differ by more than a factor of $factor."]
+    lappend lines "" "Table 2 compares the two." ""
+    set rows [list \
+        [list "Drain current, probe"       [format_current [dict get $check drain]]] \
+        [list "Source current, probe"      [format_current [dict get $check source]]] \
+        [list "Drain to body, probe"       [format_current [dict get $check probe]]] \
+        [list "GIDL, estimate"             [format_current [dict get $check gidl]]] \
+        [list "Drain junction, estimate"   [format_current [dict get $check junction]]] \
+        [list "Drain to body, estimate"    [format_current [dict get $check estimate]]] \
+        [list "Ratio of probe to estimate" [format %.4f [dict get $check ratio]]]]
+    lappend lines ".. table:: Table 2. Second source" "" {*}[rst_table {Quantity Value} $rows]
+    return [join $lines \n]\n
+}
+
+# =============================================================================
+# Run
+# =============================================================================
+
+proc probe::main {arguments} {
+    variable root
+    variable devices
+
+    set size [pool_size $arguments]
+    set program [ngspice::program]
+    set library [library]
+    set run [run_name $program]
+
+    set template [read_file [file join $root benches leakage_probe.sp]]
+    set geometry [instances $template]
+    foreach {device label instance} $devices {
+        foreach name $instance {
+            if {![dict exists $geometry $name]} {
+                error "deck has no instance $name for $device"
+            }
+        }
+    }
+
+    # one run folder per model section
+    set text [read_file $library]
+    set jobs {}
+    dict for {corner temperatures} [corners] {
+        if {![regexp -line "^\\.lib\\s+$corner\\s*\$" $text]} {
+            error "model library has no section $corner"
+        }
+        set folder [file join $root build probe $corner]
+        file mkdir $folder
+        file delete [file join $folder $ngspice::log]
+        set fill [list @PDK_ROOT@ $::env(PDK_ROOT) @CORNER@ $corner @TEMPERATURES@ $temperatures]
+        set deck [string map $fill $template]
+        if {[regexp {@\w+@} $deck placeholder]} {
+            error "deck placeholder $placeholder was not filled in"
+        }
+        write_file [file join $folder leakage_probe.sp] $deck
+        lappend jobs [dict create name $corner folder $folder deck leakage_probe.sp]
+    }
+
+    puts "running [llength $jobs] ngspice decks, $size at a time"
+    set outcome [ngspice::pool $jobs $size $program]
+
+    set results [dict create]
+    foreach job $jobs {
+        set corner [dict get $job name]
+        set status [expr {[dict exists $outcome $corner] ? [dict get $outcome $corner] : ""}]
+        set log [file join [dict get $job folder] $ngspice::log]
+        set results [collect $results $corner $log $status]
+    }
+    complete $results
+
+    set check [second_source $library $results $geometry]
+    puts [format "second source: probe %.4g A, estimate %.4g A, ratio %.3f" \
+              [dict get $check probe] [dict get $check estimate] [dict get $check ratio]]
+
+    write_file [file join $root doc leakage_probe.csv] [csv $run $results]
+    write_file [file join $root doc leakage_probe.rst] [rst $run $results $check $geometry]
+    puts "wrote doc/leakage_probe.csv and doc/leakage_probe.rst"
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    try {
+        probe::main $::argv
+    } on error {message} {
+        puts stderr "leakage_probe: $message"
+        exit 1
+    }
+}

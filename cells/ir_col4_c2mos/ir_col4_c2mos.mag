@@ -1,0 +1,81 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1797757451
+<< checkpaint >>
+rect -1298 -1308 4978 3484
+<< metal1 >>
+rect 0 2128 3680 2224
+rect 0 1584 3680 1680
+rect 0 1040 3680 1136
+rect 0 496 3680 592
+rect 0 -48 3680 48
+<< metal2 >>
+rect 112 1777 164 1997
+rect 112 1267 164 1487
+rect 112 689 164 909
+rect 112 179 164 399
+rect 1228 0 1256 2176
+rect 1412 0 1440 2176
+rect 1504 0 1532 2176
+rect 3516 1873 3568 2093
+rect 3516 1171 3568 1391
+rect 3516 785 3568 1005
+rect 3516 83 3568 303
+<< metal3 >>
+rect 2654 0 2774 2176
+use ir_dffp_c2mos_1  bit0 ../ir_dffp_c2mos_1
+timestamp 1797757450
+transform 1 0 0 0 1 0
+box -38 -48 3718 592
+use ir_dffp_c2mos_1  bit1
+timestamp 1797757450
+transform 1 0 0 0 -1 1088
+box -38 -48 3718 592
+use ir_dffp_c2mos_1  bit2
+timestamp 1797757450
+transform 1 0 0 0 1 1088
+box -38 -48 3718 592
+use ir_dffp_c2mos_1  bit3
+timestamp 1797757450
+transform 1 0 0 0 -1 2176
+box -38 -48 3718 592
+<< labels >>
+rlabel metal2 1228 0 1256 2176 0 CLK
+port 1 nsew clock input
+rlabel metal2 112 179 164 399 0 D[0]
+port 2 nsew signal input
+rlabel metal2 112 689 164 909 0 D[1]
+port 3 nsew signal input
+rlabel metal2 112 1267 164 1487 0 D[2]
+port 4 nsew signal input
+rlabel metal2 112 1777 164 1997 0 D[3]
+port 5 nsew signal input
+rlabel metal2 1412 0 1440 2176 0 SLEEP
+port 6 nsew signal input
+rlabel metal2 1504 0 1532 2176 0 SLEEPB
+port 7 nsew signal input
+rlabel metal3 2654 0 2774 2176 0 KAPWR
+port 8 nsew power bidirectional
+rlabel metal1 0 -48 3680 48 0 VGND
+port 9 nsew ground bidirectional
+rlabel metal1 0 1040 3680 1136 0 VGND
+port 9 nsew ground bidirectional
+rlabel metal1 0 2128 3680 2224 0 VGND
+port 9 nsew ground bidirectional
+rlabel metal1 0 496 3680 592 0 VPWR
+port 10 nsew power bidirectional
+rlabel metal1 0 1584 3680 1680 0 VPWR
+port 10 nsew power bidirectional
+rlabel metal2 3516 83 3568 303 0 Q[0]
+port 11 nsew signal output
+rlabel metal2 3516 785 3568 1005 0 Q[1]
+port 12 nsew signal output
+rlabel metal2 3516 1171 3568 1391 0 Q[2]
+port 13 nsew signal output
+rlabel metal2 3516 1873 3568 2093 0 Q[3]
+port 14 nsew signal output
+<< properties >>
+string FIXED_BBOX 0 0 3680 2176
+string LEFclass BLOCK
+<< end >>

@@ -1,0 +1,332 @@
+.. ===========================================================================
+.. design_review.rst   review findings, fixes and coverage
+.. ===========================================================================
+
+=============
+Design review
+=============
+
+---------
+1. Design
+---------
+
+The iron-retain library holds positive-edge D flip-flops for SKY130 at 1.8 V,
+each drawn as a one-bit slice. Three rival topologies share one slice frame,
+so any of them stacks into the same 4-bit register column and their area,
+delay and energy compare directly. The topologies are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 47 35
+
+   * - Cell
+     - Topology
+     - State during sleep
+   * - ir_dffp_c2mos_1
+     - Static C2MOS master-slave flip-flop, the baseline
+     - Kept by staying powered with CLK stopped
+   * - ir_dffp_sleep_1
+     - Sleep-embedded C2MOS flip-flop with a state-saving transmission-gate
+       latch
+     - Kept on the storage node S, a stored 1 by leakage only
+   * - ir_dffp_header_1
+     - Master on the header-gated VPWR, slave as an always-on high-threshold
+       retention latch
+     - Kept in the slave on KAPWR
+
+The sleep devices of ir_dffp_sleep_1 follow Figure 3.1 of Novel
+Energy-Efficient Leakage Current Minimization Techniques for CMOS VLSI
+Circuits (P. Lakshmikanthan, 2007). The buffer ir_sleepbuf_1 drives the SLEEP
+and SLEEPB tracks of a column from KAPWR. The kit's
+sky130_fd_sc_hd__dfxtp_1 is run on the same benches as the reference cell.
+
+The plan, iron-retain: retention register slices for SKY130, went through a
+design review before any design work began. Its findings are DR1 to DR10 of
+Design review of the plan. That review worked by reading, with hand
+calculations and small ngspice runs on rough netlists without layout
+parasitics, so its figures show direction and size, not final values. The
+plan and the specification were then read a second time, which gave the cases
+S1 to S6.
+
+A test or run is marked existing when it is in the repository.
+The existing items are the device off-current probe (bench leakage_probe,
+tabled in Device off current), the CI stage-time table, signoff's area
+goal for ir_dffp_c2mos_1, and the signoff run in CI with its pending list.
+Every other bench, fault, test and study named below is planned.
+
+---------------------------------
+2. Findings before design work
+---------------------------------
+
+The findings of Design review of the plan and the fixes now in the plan are
+given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Coverage
+   * - DR1
+     - ir_dffp_sleep_1 holds a stored 1 (S low) by leakage only, and the off
+       pull-up charges S to the reading inverter's threshold in about 13 us
+       to 0.1 s, depending on corner and the capacitance on S. At the
+       profile's 1 s sleep, energy, break-even and ranking would describe a
+       cell that has already lost its state.
+     - High
+     - The pull-up is drawn with L of at least 0.35 um and the least drain
+       area. The energy model marks every sleep beyond a variant's published
+       longest sleep as state lost, never ranked or picked. A static-keeper
+       variant (ir_dffp_sleepkeep_1) follows the first release (the plan,
+       sections 2, 5.2 and 8.3).
+     - Planned: margin_sleep, and a ranking test with a sleep just past the
+       margin, which must be excluded.
+   * - DR2
+     - At wake every path releases at once. With CLK and CLKB low the slave
+       can only pull N up, so the open gate lifts a low S past the threshold
+       (ss 125 C, and tt with SLEEP lagging SLEEPB by 0.4 ns), and a 0.2 ns
+       against 1.0 ns edge mismatch drives a high S to 0.
+     - High
+     - A local break-before-make pair on VPWR closes the gate at the first
+       edge of entry and reopens it a fixed delay after wake. The buffer is
+       sized for matched edges and states a crossing-skew limit (the plan,
+       sections 5.2 and 5.4). A 1.5 ns later reopening cut the bump on S
+       from 0.86 V to 0.03 V.
+     - Planned: retention_sleep through ir_sleepbuf_1 with the 4-bit load at
+       tt, ss_hot, sf and fs, once at the buffer's worst skew, and a case
+       just past the skew limit.
+   * - DR3
+     - With the pull-up present S high never crosses the threshold, so a
+       crossing measure fails a correct cell, and 1.1 times a 13 us limit
+       keeps the value at tt and ss_hot. With no_pullup applied, the ss_hot
+       margin grows about seven times and no margin row fails.
+     - High
+     - The rows are split. hold_high_sleep is a DC point in sleep reporting
+       V(S) less the threshold (about +0.84 V with the pull-up, negative
+       without). margin_sleep covers a stored 1 read at Q, with its 0.9 and
+       1.1 times cases at the limiting corner, which joins signoff's corners
+       (the plan, sections 8.1 and 9.2).
+     - Planned: hold_high_sleep, margin_sleep and the no_pullup fault.
+   * - DR4
+     - Removal measured as SLEEP falling after CLK rising lies in the
+       CLK-high phase, where a wake makes the slave transparent to a master
+       that lost its state. The bisection returns the bench's high time, STA
+       accepts a corrupting wake, and SLEEP rising is never measured.
+     - Medium
+     - Both SLEEP edges are referenced to the CLK-low phase. Removal is
+       measured against CLK falling, recovery against the next CLK rise, and
+       an entry arc bounds SLEEP rising after CLK falls. The logic check uses
+       ``legal = "(SLEEP ^ SLEEPB) & !(SLEEP & CLK)"`` (the plan, section 6).
+     - Planned: the Liberty arcs under signoff's arcs check, or a 'tool:' row
+       with a project bench in their place, and wake_clock_high, which must
+       lose the value.
+   * - DR5
+     - With VPWR at 1.8 V and KAPWR at 0 V (power-up or a KAPWR drop-out),
+       every p-source on VPWR forward-biases into its KAPWR-tied well. KAPWR
+       is back-fed to about 1.2 V, the always-on parts run on an uncontrolled
+       supply, and a latch-up path exists.
+     - Medium
+     - KAPWR must rise first and fall last, and VPWR must never exceed KAPWR
+       by more than 0.3 V. The testbench header is fed from KAPWR (the plan,
+       sections 3 and 6).
+     - Planned: power_order, which ramps VPWR 1 us before KAPWR and reports
+       the KAPWR current, SLEEP and SLEEPB. Misbehaviour is a listed miss.
+   * - DR6
+     - dfxtp_1 draws about 21 to 29 pA at ss 125 C, 1.62 V, while seven off
+       hvt sleep devices alone draw about 8 to 21 pA, so ten times below
+       dfxtp_1 cannot be met. At tt 27 C the sleeping cell (about 20 pA)
+       leaks more than dfxtp_1 awake (7 to 10 pA), which makes the break-even
+       denominator negative.
+     - High
+     - Sleep leakage must be ten times below the baseline's idle leakage at
+       ss_hot, and matching dfxtp_1 is a stretch target. Break-even is
+       reported as never where the difference is zero or negative. A quarter
+       of the buffer is charged to each bit, and the leakage bench is checked
+       against a hand sum of probe off-currents, not the kit's Liberty (the
+       plan, sections 8.2, 8.3 and 11).
+     - Existing: leakage_probe, which supplies the off-currents for the hand
+       sum. Planned: break-even tests with a non-positive denominator in both
+       orders, and the leakage bench against the hand sum for one state of
+       the baseline.
+   * - DR7
+     - One ngspice process spends 4.5 to 6.8 s loading the kit's models. With
+       one process per measurement, about 714 processes take about 36 minutes
+       on two cores against a 15-minute budget, and CI comes to about 70
+       minutes.
+     - High
+     - Each process runs a whole table, sweep or bisection in a ``.control``
+       loop, and constraint tables stay small. The width sweep and the
+       multi-corner margin study are committed studies whose code CI tests
+       (the plan, sections 8.2 and 8.4).
+     - Existing: the CI stage-time table under ``taskset -c 0,1``. Planned:
+       stage times at every later cell, against the plan, section 11.
+   * - DR8
+     - With one common slice width the header-gated slice has the area of the
+       sleep-embedded one, so separate goals of 2.5 and 2 times dfxtp_1 hold
+       only at 32 columns. The sleep-embedded slice needs about 39 columns,
+       and a P1 of 2 to 4 um in fingers widens it to 3 to 4.2 times.
+     - Medium
+     - Every slice has one goal of at most 40 columns (50.0 um2), and the
+       width pick is limited to widths that can be drawn in the frozen frame
+       (the plan, sections 3, 8.4 and 11).
+     - Existing: signoff's area goal for ir_dffp_c2mos_1. Planned: the area
+       goals of the other slices as each is built.
+   * - DR9
+     - No term of the profile energy falls as P1 widens, and clock-to-Q does
+       not improve (0.47 ns at 0.42 um, 0.62 ns at 4 um, 0.196 ns for dfxtp_1
+       at tt). The pick always lands on 0.42 um, at about 2.4 times dfxtp_1's
+       clock-to-Q against a 1.5 times budget.
+     - Medium
+     - The pick is the least-energy width among those meeting 1.5 times
+       dfxtp_1 at tt and the cycle at ss_hot, with logic-stage sizing swept
+       as a second knob. An unmet bound is listed with the drawn sizes, and
+       energy is plotted against width (the plan, section 8.4).
+     - Planned: the sweep report, and picker tests with unequal energies in
+       both orders and a width just past the delay bound.
+   * - DR10
+     - At the fs corner (the faster pfet in this kit) and 1.8 V, a
+       minimum-length pull-up on S overpowers the four series nfets that
+       write S low, so the cell never captures a 1. With L = 0.35 um it
+       captures.
+     - Medium
+     - The pull-up is drawn with L of at least 0.35 um, and the study checks
+       capture at every corner (the plan, section 5.2).
+     - Planned: retention_sleep at the sf and fs corners, and the study's
+       capture check.
+
+-----------------------------------------------------
+3. Findings from reading the plan and specification
+-----------------------------------------------------
+
+Every case of the second reading held when checked against the plan. None has
+been simulated, because the cells involved are not built yet. The second
+reading rated no case, so no severity is given. The rule for S1 to S5 is
+added to the description of the part when that part is built, and the rule
+for S6 is stated in Slice frame, in its section on wells. Each case stays on
+the pending list, which the signoff run in CI reports, under the key given in
+the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 29 7 27 19 13
+
+   * - No.
+     - Failing case
+     - Severity
+     - Rule
+     - Coverage
+     - Status
+   * - S1
+     - A heavy load on Q can lose a stored 1 of ir_dffp_sleep_1 at wake,
+       because the slave inverter must raise Q and its load before the
+       feedback stage pulls N low. At ss_hot, 50 fF on Q and about 30 uA of
+       pull-up take about 1.4 ns to half supply, so a 1 ns reopening delay
+       opens the gate with N high and Q settles at 0.
+     - Not rated
+     - The stored value must survive at every load that Liberty allows, for
+       example with feedback taken from an internal copy of Q, or with the
+       delay sized at the max_capacitance of Q.
+     - Planned: retention_sleep at the max_capacitance of Q. Pending as
+       ``library:review:q_load_wake``.
+     - Not built yet
+   * - S2
+     - No limit keeps the next rising CLK edge away from sleep entry. If
+       SLEEP rises just before a CLK rise while SLEEPB lags within the
+       allowed skew, the NAND of CLK and SLEEPB in ir_dffp_header_1 sends the
+       slave a short pulse that can overwrite the stored value.
+     - Not rated
+     - The least time from SLEEP rising, and from SLEEPB falling at worst
+       skew, to the next CLK rise must be characterised and published in
+       Liberty and in the operating protocol.
+     - Planned: retention at that limit. Pending as
+       ``library:review:entry_next_clock``.
+     - Not built yet
+   * - S3
+     - With SLEEP leading SLEEPB at entry, N0 of both stages that drive N
+       turns on while the state-saving gate is still on for at least one gate
+       delay. N falls, and only three series nfets oppose the pull-up, so a
+       stored 0 can be discharged.
+     - Not rated
+     - The sleep devices of the stages on N must switch only after the gate
+       is off, or an equivalent order must be used.
+     - Planned: retention_sleep with both signs of skew and both stored
+       values. Pending as ``library:review:entry_discharge_zero``.
+     - Not built yet
+   * - S4
+     - An ideal source drives CLK, so the charge into the CLK pin is missing
+       from the energy figure. Each fF on CLK costs about 13 pJ per
+       4,096-cycle burst at 1.8 V, more than the 8.4 pJ that dfxtp_1 leaks
+       over a 1 s sleep, which can reverse the ranking.
+     - Not rated
+     - CLK and D must be driven in the energy benches from identical buffers
+       on a metered supply, and their energy less that of the unloaded
+       buffers is counted for every variant and for dfxtp_1.
+     - Planned: the energy benches with these drivers. Pending as
+       ``library:review:clock_pin_energy``.
+     - Not built yet
+   * - S5
+     - The break-even time against another cell leaves out the difference in
+       burst energy. With 5 fJ more per cycle, 0.1 pJ for entry and exit and
+       50 pW saved, the formula gives 2 ms, while the profiles break even
+       only near 0.4 s.
+     - Not rated
+     - Against another cell, the difference in burst energy, active leakage
+       included, must be added to the numerator.
+     - Planned: an energy-model test that both profile energies are equal at
+       the reported time. Pending as ``library:review:break_even_burst``.
+     - Not built yet
+   * - S6
+     - A kit row beside a header-gated column joins KAPWR to the gated VPWR
+       through merged n-wells, because the kit's tap cells tie the merged
+       well to VPWR. A column of five alternating slices also ends in an open
+       n-well at a VPWR edge. VPWR then does not collapse when the header
+       opens.
+     - Not rated
+     - A column whose VPWR is gated must keep at least 1.27 um (the n-well
+       spacing) between its KAPWR-tied n-wells and any other n-well on every
+       side, by a placement halo, until a well end slice exists. The baseline
+       column runs VPWR and KAPWR at one potential, so merged wells there
+       join only equal supplies.
+     - Planned: one header-gated column placed beside kit rows. Pending as
+       ``library:review:kit_row_well``.
+     - Not built yet (rule stated in the frame)
+
+------------------------------------------
+4. Probe results that differ from the plan
+------------------------------------------
+
+The device off-current probe (Device off current, run of 2026-12-20T09:08Z)
+includes the drain junction and gate-induced drain leakage, which the plan's
+earlier figures left out. Three statements of the plan's section 4 hold only in
+part, and the table below gives them against the probe.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Statement in the plan
+     - Probe result
+   * - Most of an off hvt pfet's current is drain junction leakage, so drawn
+       drain area sets it.
+     - At tt 27 C the drain-to-body current of pfet_01v8_hvt (L 0.15) is
+       2.25 pA, of which the junction saturation current gives 0.56 fA and
+       gate-induced drain leakage the rest. That part scales with width and
+       the drain-to-gate voltage, not with drain area. The least drain area
+       on the pull-up of ir_dffp_sleep_1 therefore does little, and its width
+       and length set its leakage.
+   * - Two stacked nfet_01v8 leak two to six times less than one.
+     - Ten times less at tt 27 C (3.49 fA against 35.9 fA), and 4.5 to 4.7
+       times less at ff and sf 125 C, but only 1.6 times at tt 125 C and about
+       equal at ss and fs 125 C, where the upper device's drain-to-body current
+       dominates.
+   * - A longer hvt pfet leaks far less when hot.
+     - Holds at ff and fs 125 C (9.65 pA against 172 pA, 10.6 pA against 315
+       pA) and halves the current at tt 125 C, but gains under 10% at ss and sf
+       125 C.
+
+The retention margin of DR1 depends on the charge that the pull-up's drain
+current puts on S, so its estimates are to be taken again from extracted
+netlists when ir_dffp_sleep_1 is drawn.

@@ -1,0 +1,99 @@
+# iron-retain
+
+iron-retain is a SKY130 cell library of positive-edge flip-flops that keep
+their state through sleep, drawn as one-bit slices at 1.8 V for a burst-mode
+sensor SoC. Three rival flip-flops share one slice frame and stack into the
+same 4-bit register column. The library measures, on extracted layout, which
+one costs the least energy over a burst of a few thousand cycles followed by a
+sleep of seconds, with the kit's sky130_fd_sc_hd__dfxtp_1 run on the same
+benches.
+
+## 1. Cells
+
+The cells below exist now. The rest of the first release is listed in
+signoff/pending.
+
+| Cell | Function | Size (um) | State |
+| --- | --- | --- | --- |
+| ir_dffp_c2mos_1 | Static C2MOS master-slave flip-flop without sleep, the baseline | 18.40 x 2.72 | drawn, drawn checks pass |
+| ir_col4_c2mos | 4-bit column of the baseline slice | 18.40 x 10.88 | drawn, drawn checks pass |
+
+The slice frame (rails, tracks, taps, wells and pins) is given in doc/frame.rst.
+
+## 2. Set-up
+
+Two commands set up a fresh machine. Run them from the repository's root.
+
+| Command | What it does |
+| --- | --- |
+| `make all` | Builds every view (LEF and GDS from the layouts) and runs the whole sign-off |
+| `make test` | Runs the project's tests and prints `tests: N passed, N failed` |
+
+CI runs `.ci/run`, which checks the tools, installs the Debian packages it
+lacks, runs `make test`, builds the views, runs `signoff run
+signoff/retention.toml` whole, prints signoff/pending and stage times, and ends
+with a line `N passed, N failed`.
+
+## 3. Tools
+
+The project needs the tools below. All of them are installed on the machine
+except where noted.
+
+| Tool | Use |
+| --- | --- |
+| `signoff` | The project's sign-off (`signoff help`) |
+| Magic 8.3 | Layout, GDS and LEF writing, extraction |
+| Netgen, KLayout | Used by signoff for LVS and DRC |
+| ngspice 45 | Benches and characterisation |
+| tclsh 8.6 with tcltest | Scripts and tests (Debian package tcl, installed by CI if missing) |
+| GNU make | Build (Debian package make, installed by CI if missing) |
+| sky130A under `$PDK_ROOT` | The process kit |
+
+## 4. Sign-off
+
+`signoff run signoff/retention.toml` judges the library. Its last line
+decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item
+that failed is listed in signoff/pending with its reason, and CI passes on it.
+Any other verdict fails CI. signoff/retention.limits.toml is a locked copy of
+the specification and is never edited here.
+
+## 5. Generated files
+
+Generated files are committed with their generators.
+
+| File | Generator | Command |
+| --- | --- | --- |
+| cells/CELL/CELL.mag | magic/CELL.tcl, shapes placed by hand in microns | `make mag` |
+| lef/CELL.lef | magic/write_lef.tcl from the .mag | `make update-views` |
+| doc/leakage_probe.csv, doc/leakage_probe.rst | benches/leakage_probe.tcl over ngspice | `make probe` |
+
+`make lef` writes fresh abstracts to build/lef only, and signoff's rebuilt check
+compares them with the committed ones.
+
+## 6. Layout of the repository
+
+The folders hold the items below.
+
+| Path | Contents |
+| --- | --- |
+| cells/CELL/ | Layout (.mag) and hand-written schematic (.cdl) |
+| magic/ | Drawing scripts and the batch scripts that write GDS and LEF |
+| benches/ | ngspice decks and their runners |
+| char/ | ngspice run helpers, later the characteriser |
+| lef/, lib/ | Committed LEF and Liberty views |
+| doc/ | Frame, design review and bench results |
+| signoff/ | retention.toml, the locked limits file, pending |
+| tests/ | tcltest files, cases/, fixtures/, faults/ |
+| .ci/run | CI entry |
+
+## 7. CI time
+
+The stage times below were measured on 2 cores with `taskset -c 0,1 .ci/run`
+on a clean clone, with an empty HOME. The budget for the whole of CI is 60
+minutes on 2 cores.
+
+| Stage | Wall time |
+| --- | --- |
+| tests | to be measured |
+| views | to be measured |
+| signoff | to be measured |
