@@ -31,14 +31,14 @@ lef: $(CELLS:%=build/lef/%.lef)
 
 gds: $(CELLS:%=build/gds/%.gds)
 
-build/lef/%.lef: cells/$$*/$$*.mag magic/write_lef.tcl $(SLICEMAG)
+build/lef/%.lef: cells/$$*/$$*.mag magic/write_view.tcl $(SLICEMAG)
 	mkdir -p build/lef
-	cd build && CELL=$* OUTDIR=lef MAGPATH=$(MAGPATH) $(MAGIC) ../magic/write_lef.tcl </dev/null >lef/$*.log 2>&1
+	cd build && VIEW=lef CELL=$* OUTDIR=lef MAGPATH=$(MAGPATH) $(MAGIC) ../magic/write_view.tcl </dev/null >lef/$*.log 2>&1
 	test -s $@
 
-build/gds/%.gds: cells/$$*/$$*.mag magic/write_gds.tcl $(SLICEMAG)
+build/gds/%.gds: cells/$$*/$$*.mag magic/write_view.tcl $(SLICEMAG)
 	mkdir -p build/gds
-	cd build && CELL=$* OUTDIR=gds MAGPATH=$(MAGPATH) $(MAGIC) ../magic/write_gds.tcl </dev/null >gds/$*.log 2>&1
+	cd build && VIEW=gds CELL=$* OUTDIR=gds MAGPATH=$(MAGPATH) $(MAGIC) ../magic/write_view.tcl </dev/null >gds/$*.log 2>&1
 	test -s $@
 
 # The .mag files are drawn by the scripts under magic/ and committed. This

@@ -64,7 +64,7 @@ Generated files are committed with their generators.
 | File | Generator | Command |
 | --- | --- | --- |
 | cells/CELL/CELL.mag | magic/CELL.tcl, shapes placed by hand in microns | `make mag` |
-| lef/CELL.lef | magic/write_lef.tcl from the .mag | `make update-views` |
+| lef/CELL.lef | magic/write_view.tcl from the .mag | `make update-views` |
 | doc/leakage_probe.csv, doc/leakage_probe.rst | benches/leakage_probe.tcl over ngspice | `make probe` |
 
 `make lef` writes fresh abstracts to build/lef only, and signoff's rebuilt check
@@ -89,11 +89,15 @@ The folders hold the items below.
 ## 7. CI time
 
 The stage times below were measured on 2 cores with `taskset -c 0,1 .ci/run`
-on a clean clone, with an empty HOME. The budget for the whole of CI is 60
-minutes on 2 cores.
+on a clean clone of commit 1602a0d, with an empty HOME, on 2026-12-20. The
+budget for the whole of CI is 60 minutes on 2 cores.
 
 | Stage | Wall time |
 | --- | --- |
-| tests | to be measured |
-| views | to be measured |
-| signoff | to be measured |
+| tests (`make test`) | 1 s |
+| views (`make views`) | 2 s |
+| signoff (`signoff run signoff/retention.toml`) | 12 s |
+| Whole of `.ci/run` | 15 s |
+
+The device probe (`make probe`) is not part of CI. It took 16 s with its
+default pool of 2 ngspice processes.
