@@ -4,6 +4,17 @@
 
 source [file join [file dirname [info script]] shapes.tcl]
 
+# device rows, poly contact rows and met1 tracks of this slice
+namespace eval frame {
+    variable ndiffBottom   0.27
+    variable ndiffTop      0.69
+    variable pdiffBottom   1.77
+    variable pdiffTop      2.47
+    variable padLow        0.965
+    variable padHigh       1.445
+    variable tracks        {0.595 0.965 1.445 1.815 2.185}
+}
+
 set cell ir_dffp_c2mos_1
 cellname create $cell
 load $cell

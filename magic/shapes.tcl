@@ -31,16 +31,6 @@ namespace eval frame {
     variable tapLeft      13.34
     variable tapRight     13.80
 
-    # device rows
-    variable ndiffBottom   0.27
-    variable ndiffTop      0.69
-    variable pdiffBottom   1.77
-    variable pdiffTop      2.47
-
-    # poly contact rows and the met1 tracks between the rails
-    variable padLow        0.965
-    variable padHigh       1.445
-    variable tracks        {0.595 0.965 1.445 1.815 2.185}
 }
 
 # -----------------------------------------------------------------------------
