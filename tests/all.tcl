@@ -53,6 +53,54 @@ foreach file $files {
         set status 1
     }
     set seen 0
+    set fileFailed 0
+    foreach line [split $output \n] {
+        if {[regexp {^\+\+\+\+ (\S+) PASSED} $line -> name]} {
+            lappend passed $name
+            incr seen
+        } elseif {[regexp {^==== (\S+) FAILED} $line -> name]} {
+            lappend failed $name
+            incr seen
+            incr fileFailed
+        } elseif {[regexp {^\+\+\+\+ (\S+) SKIPPED} $line -> name]} {
+            # a skipped case is a failure, never a silent pass
+            lappend failed $name
+            incr seen
+            incr fileFailed
+        }
+    }
+
+    # The file's own total must match the cases read, and a non-zero exit
+    # must come with a failed case of this file.
+    set total -1
+    regexp {Total\s+(\d+)\s+Passed\s+\d+\s+Skipped\s+\d+\s+Failed\s+\d+} $output -> total
+    if {$total != $seen || $seen == 0 || ($status != 0 && $fileFailed == 0)} {
+        lappend broken $base
+        puts "---- $base did not finish ($seen cases read, total [expr {$total < 0 ? "missing" : $total}]):"
+        puts $output
+    } elseif {$fileFailed > 0} {
+        puts $output
+    }
+}
+
+file delete -force $scratch
+file mkdir $scratch
+
+set passed {}
+set failed {}
+set broken {}
+
+foreach file $files {
+    set base [file tail $file]
+    set status 0
+    try {
+        set output [exec [info nameofexecutable] $file -verbose {pass skip} -tmpdir $scratch 2>@1]
+    } trap CHILDSTATUS {output options} {
+        set status [lindex [dict get $options -errorcode] 2]
+    } on error {output} {
+        set status 1
+    }
+    set seen 0
     foreach line [split $output \n] {
         if {[regexp {^\+\+\+\+ (\S+) PASSED} $line -> name]} {
             lappend passed $name
