@@ -4,55 +4,65 @@
 
 SLICES   := ir_dffp_c2mos_1
 COLUMNS  := ir_col4_c2mos
-CELLS    := $(SLICES) $(COLUMNS)
-SLICEMAG := $(foreach slice,$(SLICES),cells/$(slice)/$(slice).mag)
+ARRAYS   := ir_col4x2_c2mos
+CELLS    := $(SLICES) $(COLUMNS) $(ARRAYS)
 
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
-empty    :=
-space    := $(empty) $(empty)
-MAGPATH  := $(subst $(space),:,$(addprefix $(CURDIR)/cells/,$(CELLS)))
 CONFIG   := signoff/retention.toml
 
-# the stem appears twice in the .mag path
-.SECONDEXPANSION:
-
-.PHONY: all views lef gds mag update-views probe signoff test clean
+.PHONY: all views mag lef gds update-mag update-views probe signoff test clean
 
 all: views signoff
 
-views: lef gds
+views: mag lef gds
 
 # -----------------------------------------------------------------------------
-# Layout views, written from the committed .mag files
+# Layouts, drawn into build/mag by the scripts under magic/
+# -----------------------------------------------------------------------------
+
+mag: $(CELLS:%=build/mag/%.mag)
+
+build/mag/%.mag: magic/%.tcl magic/shapes.tcl
+	mkdir -p build/mag
+	cd build/mag && $(MAGIC) ../../magic/$*.tcl </dev/null >$*.log 2>&1
+	test -s $@
+
+# columns are drawn from their slices, pairs from their columns
+$(COLUMNS:%=build/mag/%.mag): magic/column.tcl $(SLICES:%=build/mag/%.mag)
+$(ARRAYS:%=build/mag/%.mag): magic/column.tcl $(COLUMNS:%=build/mag/%.mag)
+
+# -----------------------------------------------------------------------------
+# Abstract and mask views, written from the fresh drawings
 # -----------------------------------------------------------------------------
 
 lef: $(CELLS:%=build/lef/%.lef)
 
 gds: $(CELLS:%=build/gds/%.gds)
 
-build/lef/%.lef: cells/$$*/$$*.mag magic/write_view.tcl $(SLICEMAG)
+build/lef/%.lef: build/mag/%.mag magic/write_view.tcl
 	mkdir -p build/lef
-	cd build && VIEW=lef CELL=$* OUTDIR=lef MAGPATH=$(MAGPATH) $(MAGIC) ../magic/write_view.tcl </dev/null >lef/$*.log 2>&1
+	cd build && VIEW=lef CELL=$* OUTDIR=lef MAGPATH=$(CURDIR)/build/mag $(MAGIC) ../magic/write_view.tcl </dev/null >lef/$*.log 2>&1
 	test -s $@
 
-build/gds/%.gds: cells/$$*/$$*.mag magic/write_view.tcl $(SLICEMAG)
+build/gds/%.gds: build/mag/%.mag magic/write_view.tcl
 	mkdir -p build/gds
-	cd build && VIEW=gds CELL=$* OUTDIR=gds MAGPATH=$(MAGPATH) $(MAGIC) ../magic/write_view.tcl </dev/null >gds/$*.log 2>&1
+	cd build && VIEW=gds CELL=$* OUTDIR=gds MAGPATH=$(CURDIR)/build/mag $(MAGIC) ../magic/write_view.tcl </dev/null >gds/$*.log 2>&1
 	test -s $@
 
-# The .mag files are drawn by the scripts under magic/ and committed. This
-# target draws them again, slices before columns.
-mag:
-	mkdir -p build/mag
+# -----------------------------------------------------------------------------
+# Committed copies
+# -----------------------------------------------------------------------------
+
+# These copy fresh drawings and abstracts over the committed files. CI never
+# runs them, so that signoff's rebuilt check compares the committed files
+# with new builds.
+update-mag: mag
 	for cell in $(CELLS); do \
-	  (cd build/mag && $(MAGIC) ../../magic/$$cell.tcl </dev/null >$$cell.log 2>&1) || exit 1; \
-	  test -s cells/$$cell/$$cell.mag || exit 1; \
+	  mkdir -p cells/$$cell && cp build/mag/$$cell.mag cells/$$cell/$$cell.mag || exit 1; \
 	done
 
-# Copies fresh abstracts over the committed ones. CI never runs this, so
-# that signoff's rebuilt check compares the committed files with new builds.
-update-views: lef
+update-views: update-mag lef
 	cp $(CELLS:%=build/lef/%.lef) lef/
 
 # -----------------------------------------------------------------------------

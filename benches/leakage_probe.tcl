@@ -7,15 +7,78 @@ namespace eval probe {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable command "tclsh benches/leakage_probe.tcl"
 
-    # device, label, instance in the deck
+    # device, label, instances in the deck (upper device first)
     variable devices {
-        nfet_01v8_l0p15         {nfet_01v8, L 0.15 um}               x1
-        nfet_01v8_l0p50         {nfet_01v8, L 0.50 um}               x2
-        nfet_01v8_stack2_l0p15  {two nfet_01v8 in series, L 0.15 um} {x3a x3b}
-        pfet_01v8_l0p15         {pfet_01v8, L 0.15 um}               x4
-        pfet_01v8_hvt_l0p15     {pfet_01v8_hvt, L 0.15 um}           x5
-        pfet_01v8_hvt_l0p35     {pfet_01v8_hvt, L 0.35 um}           x6
+        nfet_01v8_l0p15
+            {nfet_01v8, L 0.15 um}
+            x1
+        nfet_01v8_l0p50
+            {nfet_01v8, L 0.50 um}
+            x2
+        nfet_01v8_stack2_l0p15
+            {two nfet_01v8 in series, L 0.15 um}
+            {x3a x3b}
+        nfet_01v8_stack2_l0p15_least_contacted
+            {two nfet_01v8 in series, L 0.15 um, least contacted drain}
+            {x9a x9b}
+        nfet_01v8_stack2_l0p15_least_shared
+            {two nfet_01v8 in series, L 0.15 um, least shared contacted drain}
+            {x12a x12b}
+        nfet_01v8_stack2_l0p15_least_uncontacted
+            {two nfet_01v8 in series, L 0.15 um, least uncontacted drain}
+            {x10a x10b}
+        pfet_01v8_l0p15
+            {pfet_01v8, L 0.15 um}
+            x4
+        pfet_01v8_hvt_l0p15
+            {pfet_01v8_hvt, L 0.15 um}
+            x5
+        pfet_01v8_hvt_l0p35
+            {pfet_01v8_hvt, L 0.35 um}
+            x6
+        pfet_01v8_hvt_l0p35_least_contacted
+            {pfet_01v8_hvt, L 0.35 um, least contacted drain}
+            x7
+        pfet_01v8_hvt_l0p35_least_shared
+            {pfet_01v8_hvt, L 0.35 um, least shared contacted drain}
+            x11
+        pfet_01v8_hvt_l0p35_least_uncontacted
+            {pfet_01v8_hvt, L 0.35 um, least uncontacted drain}
+            x8
     }
+
+    # devices drawn at the least drain the rules allow
+    variable drains {
+        nfet_01v8_stack2_l0p15_least_contacted    contacted
+        nfet_01v8_stack2_l0p15_least_shared       shared
+        nfet_01v8_stack2_l0p15_least_uncontacted  uncontacted
+        pfet_01v8_hvt_l0p35_least_contacted       contacted
+        pfet_01v8_hvt_l0p35_least_shared          shared
+        pfet_01v8_hvt_l0p35_least_uncontacted     uncontacted
+    }
+
+    # kit layout rules in um
+    variable rules {
+        contact                         0.17
+        contact_to_gate                 0.055
+        diffusion_past_contact          0.04
+        diffusion_past_contact_one_way  0.06
+        poly_spacing                    0.21
+        diffusion_past_gate             0.25
+        hvt_to_standard_pfet            0.36
+    }
+    variable rule_text {
+        contact                         licon.1   {Contact width}
+        contact_to_gate                 licon.11  {Contact to gate}
+        diffusion_past_contact          licon.5a  {Diffusion past the contact}
+        diffusion_past_contact_one_way  licon.5c  {Diffusion past the contact on one pair of sides}
+        poly_spacing                    poly.2    {Poly spacing}
+        diffusion_past_gate             poly.7    {Diffusion past the gate}
+        hvt_to_standard_pfet            hvtp.4    {pfet_01v8_hvt gate to pfet_01v8 gate}
+    }
+
+    # deck values are written to 0.0001
+    variable geometry_tolerance 0.00005
 
     # table columns, model section and temperature in C
     variable columns {
@@ -29,6 +92,14 @@ namespace eval probe {
 
     variable bias 1.8
     variable factor 1.5
+    variable hot 125
+
+    # ngspice prints eight figures, so a drain-to-body part below a millionth
+    # of the drain current cannot be told from rounding. Source currents near
+    # 1e-17 A also move by about 4e-19 A when devices are added to the deck,
+    # so nothing below the floor counts either.
+    variable resolution 1e-6
+    variable floor 1e-17
     variable witness {
         device   pfet_01v8_hvt_l0p15
         corner   tt
@@ -141,14 +212,10 @@ proc probe::instances {deck} {
 
 proc probe::names {corner} {
     variable devices
-    variable witness
     set names {}
     foreach celsius [dict get [corners] $corner] {
         foreach {device label instance} $devices {
-            lappend names id_${device}_t$celsius
-        }
-        if {$corner eq [dict get $witness corner] && $celsius == [dict get $witness celsius]} {
-            lappend names is_[dict get $witness device]_t$celsius
+            lappend names id_${device}_t$celsius is_${device}_t$celsius
         }
     }
     return $names
@@ -183,21 +250,62 @@ proc probe::collect {results corner log status} {
     return $results
 }
 
-# Every device at every column, or an error naming the first gap.
+# Drain and source current of every device at every column, or an error
+# naming the first gap.
 proc probe::complete {results} {
     variable devices
     variable columns
     foreach {device label instance} $devices {
         foreach {corner celsius} $columns {
-            if {![dict exists $results id $device $corner $celsius]} {
-                error "no result for $device at $corner $celsius C"
-            }
-            set value [dict get $results id $device $corner $celsius]
-            if {![string is double -strict $value] || $value <= 0} {
-                error "result for $device at $corner $celsius C is \"$value\""
+            foreach {kind what} {id result is "source current"} {
+                if {![dict exists $results $kind $device $corner $celsius]} {
+                    error "no $what for $device at $corner $celsius C"
+                }
+                set value [dict get $results $kind $device $corner $celsius]
+                if {![string is double -strict $value] || !($value > 0)} {
+                    error "$what for $device at $corner $celsius C is \"$value\""
+                }
             }
         }
     }
+}
+
+# Drain less source current and its share of the drain current.
+proc probe::drain_body {results device corner celsius} {
+    variable resolution
+    variable floor
+    foreach kind {id is} {
+        if {![dict exists $results $kind $device $corner $celsius]} {
+            error "no $kind for $device at $corner $celsius C"
+        }
+        set value [dict get $results $kind $device $corner $celsius]
+        if {![string is double -strict $value] || !($value > 0)} {
+            error "$kind for $device at $corner $celsius C is \"$value\""
+        }
+        set $kind $value
+    }
+    set part [expr {double($id) - $is}]
+    if {$part < max($resolution * $id, $floor)} {
+        error [format "drain-to-body current of %s at %s %s C is not resolved\
+                       (drain %.7e A, source %.7e A)" $device $corner $celsius $id $is]
+    }
+    return [list $part [expr {$part / $id}]]
+}
+
+# Columns at the hot temperature, in table order.
+proc probe::hot_columns {} {
+    variable columns
+    variable hot
+    set result {}
+    foreach {corner celsius} $columns {
+        if {$celsius == $hot} {
+            lappend result $corner $celsius
+        }
+    }
+    if {[llength $result] == 0} {
+        error "no column at $hot C"
+    }
+    return $result
 }
 
 proc probe::describe {device} {
@@ -248,6 +356,95 @@ proc probe::format_current {amps} {
         return [format "%.1f %s" $value $unit]
     }
     return [format "%.2f %s" $value $unit]
+}
+
+# A share as a percentage with three significant figures.
+proc probe::format_share {share} {
+    if {![string is double -strict $share] || !($share > 0) || $share > 1} {
+        error "cannot format \"$share\" as a share"
+    }
+    set percent [format %.3g [expr {100.0 * $share}]]
+    if {$percent >= 100.0} {
+        return "100 %"
+    }
+    set places [expr {max(0, 2 - int(floor(log10($percent))))}]
+    return [format "%.${places}f %%" $percent]
+}
+
+# =============================================================================
+# Least drain
+# =============================================================================
+
+# Least drain length, area and perimeter (gate edge included) at a width.
+# A contacted drain needs the one-way enclosure on one pair of sides, which
+# goes across the width when the width leaves room for it. A shared node is
+# split evenly between its two gates, so its cut is not perimeter.
+proc probe::least_drain {rules width} {
+    foreach key {contact contact_to_gate diffusion_past_contact
+                 diffusion_past_contact_one_way poly_spacing diffusion_past_gate} {
+        if {![dict exists $rules $key]} {
+            error "no rule for $key"
+        }
+        set value [dict get $rules $key]
+        if {![string is double -strict $value] || !($value > 0)} {
+            error "rule $key is \"$value\""
+        }
+        set $key $value
+    }
+    if {![string is double -strict $width] || !($width > 0)} {
+        error "width is \"$width\""
+    }
+
+    # lengths are compared to 1e-9 um so that 0.29 - 0.17 is not taken
+    # for less than 0.12
+    set across [expr {($width - $contact) / 2.0 + 1e-9}]
+    if {$across < $diffusion_past_contact} {
+        error "a contact does not fit a drain $width um wide"
+    }
+    set end $diffusion_past_contact
+    if {$across < $diffusion_past_contact_one_way} {
+        set end $diffusion_past_contact_one_way
+    }
+    set length [expr {max($contact_to_gate + $contact + $end, $diffusion_past_gate)}]
+    set contacted [dict create length $length area [expr {$length * $width}] \
+                       perimeter [expr {2.0 * ($length + $width)}]]
+
+    set length [expr {max(2.0 * $contact_to_gate + $contact, $poly_spacing) / 2.0}]
+    set shared [dict create length $length area [expr {$length * $width}] \
+                    perimeter [expr {2.0 * $length + $width}]]
+
+    set length [expr {$poly_spacing / 2.0}]
+    set uncontacted [dict create length $length area [expr {$length * $width}] \
+                         perimeter [expr {2.0 * $length + $width}]]
+
+    return [dict create contacted $contacted shared $shared uncontacted $uncontacted]
+}
+
+# Refuses a least-drain device whose AD or PD in the deck is not the least.
+proc probe::check_drains {geometry} {
+    variable drains
+    variable rules
+    variable geometry_tolerance
+    foreach {device kind} $drains {
+        if {$kind ni {contacted shared uncontacted}} {
+            error "drain kind of $device is \"$kind\""
+        }
+        set instance [lindex [lindex [describe $device] 1] 0]
+        if {![dict exists $geometry $instance]} {
+            error "deck has no instance $instance for $device"
+        }
+        set values [dict get $geometry $instance]
+        set least [dict get [least_drain $rules [dict get $values w]] $kind]
+        foreach {key quantity} {ad area pd perimeter} {
+            set want [dict get $least $quantity]
+            set have [dict get $values $key]
+            if {![string is double -strict $have]
+                    || abs($have - $want) > $geometry_tolerance} {
+                error [format "%s of %s is %s, the least %s drain gives %.4f" \
+                           [string toupper $key] $instance $have $kind $want]
+            }
+        }
+    }
 }
 
 # =============================================================================
@@ -483,7 +680,7 @@ proc probe::second_source {library results instances} {
 
     set drain [dict get $results id $device $corner $celsius]
     set source [dict get $results is $device $corner $celsius]
-    set probe [expr {$drain - $source}]
+    set probe [lindex [drain_body $results $device $corner $celsius] 0]
     set ratio [compare $probe [dict get $estimate total] $factor]
 
     set root [file dirname $library]
@@ -509,11 +706,12 @@ proc probe::csv {run results} {
     set lines [list \
         "# Generated by \"$command\", do not edit." \
         "# Run $run." \
-        device,corner,temperature_c,current_a]
+        device,corner,temperature_c,drain_current_a,source_current_a]
     foreach {device label instance} $devices {
         foreach {corner celsius} $columns {
-            lappend lines [format "%s,%s,%d,%.4e" $device $corner $celsius \
-                               [dict get $results id $device $corner $celsius]]
+            lappend lines [format "%s,%s,%d,%.4e,%.4e" $device $corner $celsius \
+                               [dict get $results id $device $corner $celsius] \
+                               [dict get $results is $device $corner $celsius]]
         }
     }
     return [join $lines \n]\n
@@ -584,6 +782,9 @@ proc probe::rst {run results check geometry} {
     variable bias
     variable factor
     variable witness
+    variable rules
+    variable rule_text
+    variable hot
 
     complete $results
 
@@ -593,6 +794,11 @@ proc probe::rst {run results check geometry} {
     set width [dict get $contacted w]
     set endLength [format %.2f [expr {[dict get $contacted ad] / $width}]]
     set innerLength [format %.2f [expr {2.0 * [dict get $inner as] / $width}]]
+    foreach kind {contacted shared uncontacted} {
+        set least($kind) [dict get $geometry [lindex [describe pfet_01v8_hvt_l0p35_least_$kind] 1]]
+    }
+    set contactedLength [format %.3f [expr {[dict get $least(contacted) ad] / $width}]]
+    set sharedLength [format %.2f [expr {2.0 * [dict get $least(shared) ad] / $width}]]
 
     set lines [list \
         ".. Generated by \"$command\", do not edit." \
@@ -608,8 +814,8 @@ proc probe::rst {run results check geometry} {
         Each device is biased off with the gate and body at the source and
         $bias V between drain and source. The nfet drain is at $bias V with gate, source and body
         at 0 V, and the pfet drain is at 0 V with gate, source and body at
-        $bias V. Every device is $width um wide. Its contacted ends are
-        $endLength um long, so AD = AS = [dict get $contacted ad] um² and
+        $bias V. Every device is $width um wide. Unless a least drain is named,
+        its contacted ends are $endLength um long, so AD = AS = [dict get $contacted ad] um² and
         PD = PS = [dict get $contacted pd] um. The inner node of the series pair
         is an uncontacted diffusion $innerLength um long shared by both gates.
         Each device takes half of it, so AS of the upper and AD of the lower
@@ -620,8 +826,37 @@ proc probe::rst {run results check geometry} {
         combined model library with gmin set to 1e-18 S. Corners are named by
         their section in that library. [skew_note $results]"]
 
+    lappend lines "" {*}[wrap "
+        Devices named with a least drain have the smallest drain that the kit's
+        rules in Table 1 allow. A least contacted drain holds a contact at its
+        spacing from the gate with the least diffusion past it, so it is
+        $contactedLength um long, AD = [dict get $least(contacted) ad] um² and
+        PD = [dict get $least(contacted) pd] um, the gate edge and the far end
+        included. A least shared contacted drain is half of a node
+        $sharedLength um long with a contact between two gates, so
+        AD = [dict get $least(shared) ad] um² and PD = [dict get $least(shared) pd] um.
+        A least uncontacted drain is half of a node shared with a neighbouring
+        gate at the poly spacing, sized as the inner node of the pair, so
+        AD = [dict get $least(uncontacted) ad] um² and PD = [dict get $least(uncontacted) pd] um.
+        Their source keeps the contacted size above, and in the pair only the
+        drain of the upper device changes. The runner checks AD and PD of these
+        devices against the rules."] ""
+    set rows {}
+    foreach {key name description} $rule_text {
+        lappend rows [list $name $description "[dict get $rules $key] um"]
+    }
+    lappend lines ".. table:: Table 1. Layout rules for the least drain" "" \
+        {*}[rst_table {Rule Description Value} $rows]
+    lappend lines "" {*}[wrap "
+        Note that an uncontacted drain can only be a node inside a series
+        stack, because a node that leaves the diffusion needs a contact. A node
+        that drives a gate, such as a storage node, has at best a shared
+        contacted drain. A pfet_01v8_hvt drain is shared at these lengths only
+        with another pfet_01v8_hvt gate, because rule hvtp.4 keeps a pfet_01v8
+        gate further away."]
+
     lappend lines "" "2 Off current" "-------------" ""
-    lappend lines {*}[wrap "Table 1 gives the drain current of each device,
+    lappend lines {*}[wrap "Table 2 gives the drain current of each device,
         from the run of $run."] ""
     set header Device
     foreach {corner celsius} $columns {
@@ -635,9 +870,42 @@ proc probe::rst {run results check geometry} {
         }
         lappend rows $row
     }
-    lappend lines ".. table:: Table 1. Off current with $bias V between drain and source" "" {*}[rst_table $header $rows]
+    lappend lines ".. table:: Table 2. Off current with $bias V between drain and source" "" \
+        {*}[rst_table $header $rows]
 
-    lappend lines "" "3 Second source" "---------------" ""
+    # drain to body, hot corners only
+    set hotColumns [hot_columns]
+    set header Device
+    foreach {corner celsius} $hotColumns {
+        lappend header "$corner $celsius C"
+    }
+    set currentRows {}
+    set shareRows {}
+    foreach {device label instance} $devices {
+        set currentRow [list $label]
+        set shareRow [list $label]
+        foreach {corner celsius} $hotColumns {
+            lassign [drain_body $results $device $corner $celsius] part share
+            lappend currentRow [format_current $part]
+            lappend shareRow [format_share $share]
+        }
+        lappend currentRows $currentRow
+        lappend shareRows $shareRow
+    }
+    lappend lines "" "3 Drain-to-body current" "-----------------------" ""
+    lappend lines {*}[wrap "
+        The drain current of an off device splits into the channel part, which
+        leaves by the source, and the drain-to-body part, which is the drain
+        junction and GIDL. The drain-to-body part is taken as drain less source
+        current. For the series pair it also holds the junction of the inner
+        node. Table 3 gives it at every $hot C corner, from the run of
+        $run."] ""
+    lappend lines ".. table:: Table 3. Drain-to-body current" "" {*}[rst_table $header $currentRows]
+    lappend lines "" "Table 4 gives the same part as a share of the drain current in Table 2." ""
+    lappend lines ".. table:: Table 4. Drain-to-body share of the drain current" "" \
+        {*}[rst_table $header $shareRows]
+
+    lappend lines "" "4 Second source" "---------------" ""
     lappend lines {*}[wrap "
         At [lindex [describe [dict get $witness device]] 0],
         [dict get $witness corner] [dict get $witness celsius] C, the drain
@@ -651,7 +919,7 @@ proc probe::rst {run results check geometry} {
         their length and width terms, and toxe. The junction uses jss, jsws,
         jswgs, njs, xtis and tnom with AD and PD as above. The run fails when
         probe and estimate differ by more than a factor of $factor."]
-    lappend lines "" "Table 2 compares the two." ""
+    lappend lines "" "Table 5 compares the two." ""
     set rows [list \
         [list "Drain current, probe"       [format_current [dict get $check drain]]] \
         [list "Source current, probe"      [format_current [dict get $check source]]] \
@@ -660,7 +928,7 @@ proc probe::rst {run results check geometry} {
         [list "Drain junction, estimate"   [format_current [dict get $check junction]]] \
         [list "Drain to body, estimate"    [format_current [dict get $check estimate]]] \
         [list "Ratio of probe to estimate" [format %.4f [dict get $check ratio]]]]
-    lappend lines ".. table:: Table 2. Second source" "" {*}[rst_table {Quantity Value} $rows]
+    lappend lines ".. table:: Table 5. Second source" "" {*}[rst_table {Quantity Value} $rows]
     return [join $lines \n]\n
 }
 
@@ -686,6 +954,7 @@ proc probe::main {arguments} {
             }
         }
     }
+    check_drains $geometry
 
     # one run folder per model section
     set text [read_file $library]

@@ -46,20 +46,26 @@ Design review of the plan. That review worked by reading, with hand
 calculations and small ngspice runs on rough netlists without layout
 parasitics, so its figures show direction and size, not final values. The
 plan and the specification were then read a second time, which gave the cases
-S1 to S6.
+S1 to S6. After the frame and the baseline had landed, the plan's routed block,
+its retention benches and the work items that follow were reviewed once more,
+by reading against the frozen frame and the probe results, which gave DR11 to
+DR16.
 
 A test or run is marked existing when it is in the repository.
 The existing items are the device off-current probe (bench leakage_probe,
-tabled in Device off current), the CI stage-time table, signoff's area
-goal for ir_dffp_c2mos_1, and the signoff run in CI with its pending list.
-Every other bench, fault, test and study named below is planned.
+tabled in Device off current), the CI stage-time table, signoff's area goal
+for ir_dffp_c2mos_1 with the area figures of the columns, signoff's lef and
+rebuilt checks, the side-by-side pair ir_col4x2_c2mos under DRC and LVS, the
+frame's keep-out test, and the signoff run in CI with its pending list. Every
+other bench, fault, test and study named below is planned.
 
 ---------------------------------
-2. Findings before design work
+2. Findings of the design reviews
 ---------------------------------
 
 The findings of Design review of the plan and the fixes now in the plan are
-given in the table below.
+given in the table below. DR1 to DR10 came before design work, DR11 to DR16
+from the review of the first landing.
 
 .. list-table::
    :header-rows: 1
@@ -196,6 +202,85 @@ given in the table below.
        capture at every corner (the plan, section 5.2).
      - Planned: retention_sleep at the sf and fs corners, and the study's
        capture check.
+   * - DR11
+     - Slices placed in standard rows end their met2 tracks on the row
+       boundary, so slice A at x 10.12 in one row and slice B at x 11.04 in
+       the next join A's SLEEP to B's CLK at x 17.25, and KAPWR on a
+       vertical met3 track cannot reach a row's power grid.
+     - High
+     - A slice is a column cell, never a row cell. Slices, columns and pairs
+       are LEF CLASS BLOCK with ``row = false`` in signoff, and the column is
+       the placeable macro. Every slice keeps a supply via column clear of
+       met2 and met3 at the rails (the plan, section 3, and Slice frame,
+       sections 1 and 3.2).
+     - Existing: signoff's lef check of the CLASS BLOCK abstracts, and the
+       frame's keep-out test on every committed slice. Planned: the routed
+       block with the columns as macros (pending as
+       ``library:block:routed``).
+   * - DR12
+     - The platform's grid connects VPWR, VPB, VGND and VNB only, and the
+       router does not route supplies, so a slice's KAPWR reaches the grid
+       only through its n-tap and the merged well. LVS passes with no metal
+       path, and a source on KAPWR fed only through a well is open.
+     - High
+     - The block places columns as macros, and a macro grid lays a met4
+       strap over each column's KAPWR track and drops via stacks onto the
+       rails at the supply via column. The KAPWR stack's met2 keeps 0.30 from
+       the VPWR rail (the plan, section 7.1, and Slice frame, section 3.3).
+     - Existing: the frame's keep-out test of the supply via column and of
+       the KAPWR stack. Planned: the routed block's LVS with KAPWR as its own
+       net, and a fault that removes one via of the grid.
+   * - DR13
+     - After the drawing scripts write into build/mag only, a fault patch to
+       a drawing script changes build/mag while signoff still reads the
+       committed layout, so the unswapped layout meets the swapped CDL and
+       the extraction fails, which is no catch.
+     - Medium to high
+     - The drawing scripts save with a fixed timestamp into build/mag, which
+       signoff's layout key and mag_path name. A [[rebuilt]] entry compares
+       the committed .mag files with the fresh drawings byte for byte, and
+       every layout fault patches the drawing script and the CDL with
+       ``build = "make mag"`` (the plan, sections 7 and 9.2).
+     - Existing: signoff's rebuilt check on every committed .mag file, with
+       CI drawing every cell before the run. The project's own comparison of
+       layouts is removed. Planned: the layout faults with their cells.
+   * - DR14
+     - In both retaining flip-flops any SLEEP rise after CLK falls keeps the
+       value, so an entry arc from CLK falling has no boundary, and signoff's
+       arcs check, which disturbs a constraint 30% short of its value, fails
+       a correct cell.
+     - Medium
+     - SLEEP rising is characterised against the last CLK rise (entry hold)
+       and against the next CLK rise at the buffer's worst skew (entry
+       setup). That SLEEP rises while CLK is low stays a protocol rule held
+       by the ``legal`` expression (the plan, sections 6 and 8.2).
+     - Planned: the arcs check on both constraints, or a 'tool:' row with the
+       project's bench in its place, with the retaining cells.
+   * - DR15
+     - The slice's n-well ended 0.19 um past its side edge and a kit cell's
+       starts 0.19 um before its own, so a 1.46 um halo left 1.08 um, under
+       the 1.27 um n-well spacing.
+     - Medium
+     - The column's wells end on its edges, so the halo is at least 1.27 +
+       0.19 = 1.46 um, which is 4 sites (1.84 um) from each side edge of a
+       gated column (Slice frame, section 3.4).
+     - Existing: the rule in Slice frame, and the pair ir_col4x2_c2mos, whose
+       merged wells pass DRC and LVS. Planned: the kit-row well case with the
+       4-site halo and its no-halo fault (pending as
+       ``library:review:kit_row_well``).
+   * - DR16
+     - signoff measures a block cell's area as its drawn extent. With rails
+       centred on the edges and the n-well 0.19 um past three edges, the
+       baseline measured 60.096 um2 against the locked 50.05 um2, and the
+       column 213.34 um2 for a 200.19 um2 boundary.
+     - High
+     - Nothing is drawn outside a slice's boundary. Each slice draws the
+       0.24 um half of each rail inside its edge, and the n-well and
+       implants end on the edges (the plan, section 3, and Slice frame,
+       section 3.1).
+     - Existing: signoff's area goal for ir_dffp_c2mos_1 (50.048 um2) and
+       the column's area figure (200.192 um2, equal to its boundary). Planned:
+       the area goals of the other slices.
 
 -----------------------------------------------------
 3. Findings from reading the plan and specification
@@ -298,35 +383,115 @@ the table below.
 4. Probe results that differ from the plan
 ------------------------------------------
 
-The device off-current probe (Device off current, run of 2026-12-20T09:08Z)
-includes the drain junction and gate-induced drain leakage, which the plan's
-earlier figures left out. Three statements of the plan's section 4 hold only in
-part, and the table below gives them against the probe.
+The device off-current probe (Device off current, run of 2026-12-20T11:34Z,
+ngspice-45, 8 host cores) includes the drain junction and gate-induced drain
+leakage (GIDL), which the plan's earlier figures left out. It also gives the
+drain-to-body part of every device at the five 125 C corners and draws
+pfet_01v8_hvt (L 0.35 um) and the pair of nfet_01v8 with the least drains that
+the kit's rules allow (Device off current, section 1). Every figure in this
+section comes from that run. The table below sets five statements of the
+plan's section 4 against the probe. Most of them hold only at some corners or
+only in part.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 66
+   :widths: 30 70
 
    * - Statement in the plan
      - Probe result
-   * - Most of an off hvt pfet's current is drain junction leakage, so drawn
-       drain area sets it.
-     - At tt 27 C the drain-to-body current of pfet_01v8_hvt (L 0.15) is
-       2.25 pA, of which the junction saturation current gives 0.56 fA and
-       gate-induced drain leakage the rest. That part scales with width and
-       the drain-to-gate voltage, not with drain area. The least drain area
-       on the pull-up of ir_dffp_sleep_1 therefore does little, and its width
-       and length set its leakage.
+   * - At 27 C the drain-to-body current of an off hvt pfet is almost all
+       GIDL.
+     - Holds at tt 27 C, the only 27 C corner probed. For pfet_01v8_hvt
+       (L 0.15 um) the drain-to-body part is 2.25 pA, of which the junction
+       gives 0.56 fA by the estimate in Device off current, section 4. For
+       L 0.35 um the drain current is 1.14 pA with the 0.29 um contacted
+       drain and with each least drain. Drain area therefore does little at
+       tt 27 C.
+   * - At 125 C the drain junction dominates, so the least drain area on
+       every off device of a storage node matters when hot.
+     - Holds for pfet_01v8_hvt (L 0.35 um) at every 125 C corner. Its
+       drain-to-body part is 9.1 to 9.3 pA at tt, ss, ff, sf and fs 125 C,
+       which is 87 % (fs) to 99.6 % (sf) of the drain current. GIDL does not
+       depend on drain area, and the least uncontacted drain takes 6.4 pA off
+       that part at each of these corners, so the junction carries at least
+       60 % of the drain current there. The statement does not hold for
+       every device. The channel carries 94 % of the current of
+       pfet_01v8_hvt (L 0.15 um) at ff 125 C and 97 % at fs 125 C, and 90 %
+       of that of nfet_01v8 (L 0.15 um) at ff 125 C and 93 % at sf 125 C, so
+       drain area does little for those devices at those corners.
+   * - pfet_01v8_hvt, L 0.35 um, at ss 125 C leaks 10.3 pA with a contacted
+       drain and 2.24 pA with AD 0.02 um².
+     - The 10.3 pA holds. AD 0.02 um² is smaller than any drain the rules
+       allow. At ss 125 C the least contacted drain (0.265 um long) gives
+       9.93 pA, only 4 % less, a contact shared with a neighbouring gate gives
+       4.51 pA and an uncontacted drain 3.94 pA. Only a drain without a
+       contact of its own pays off when hot. A storage node such as S needs a
+       contact, so its pull-up gains 2.2 to 2.7 times at the 125 C corners
+       only where S is shared with another pfet_01v8_hvt gate, because rule
+       hvtp.4 keeps a pfet_01v8 gate 0.36 um away.
    * - Two stacked nfet_01v8 leak two to six times less than one.
-     - Ten times less at tt 27 C (3.49 fA against 35.9 fA), and 4.5 to 4.7
+     - Ten times less at tt 27 C (3.49 fA against 35.9 fA) and 4.5 and 4.7
        times less at ff and sf 125 C, but only 1.6 times at tt 125 C and about
-       equal at ss and fs 125 C, where the upper device's drain-to-body current
-       dominates.
+       the same at ss and fs 125 C (7.44 pA against 7.50 pA, 7.80 pA against
+       8.01 pA). At ss and fs 125 C the drain-to-body part, which holds the
+       junctions of the upper drain and the inner node, is 99.9 % and 99.7 %
+       of the pair's current. With a least shared contacted drain on the upper
+       device the pair leaks 2.6 times less than one device at ss 125 C
+       (2.87 pA) and 2.5 times less at fs 125 C (3.23 pA), the single device
+       keeping its 0.29 um drain.
    * - A longer hvt pfet leaks far less when hot.
-     - Holds at ff and fs 125 C (9.65 pA against 172 pA, 10.6 pA against 315
-       pA) and halves the current at tt 125 C, but gains under 10% at ss and sf
-       125 C.
+     - Holds at ff and fs 125 C (9.65 pA against 172 pA, 10.6 pA against
+       315 pA) and halves the current at tt 125 C (9.42 pA against 18.4 pA).
+       At ss and sf 125 C the drain junction sets the current of both lengths
+       (96 % and 97 % drain-to-body at L 0.15 um), so L 0.35 um leaks only
+       7 % and 13 % less there.
 
-The retention margin of DR1 depends on the charge that the pull-up's drain
-current puts on S, so its estimates are to be taken again from extracted
-netlists when ir_dffp_sleep_1 is drawn.
+The drain current of pfet_01v8_hvt (L 0.35 um) with each drain is given in the
+table below, from the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Drain
+     - tt 27 C
+     - tt 125 C
+     - ss 125 C
+     - ff 125 C
+     - sf 125 C
+     - fs 125 C
+   * - Contacted, 0.29 um
+     - 1.14 pA
+     - 9.42 pA
+     - 10.3 pA
+     - 9.65 pA
+     - 9.26 pA
+     - 10.6 pA
+   * - Least contacted, 0.265 um
+     - 1.14 pA
+     - 9.01 pA
+     - 9.93 pA
+     - 9.25 pA
+     - 8.86 pA
+     - 10.2 pA
+   * - Least shared contacted, half of 0.28 um
+     - 1.14 pA
+     - 3.60 pA
+     - 4.51 pA
+     - 3.83 pA
+     - 3.44 pA
+     - 4.79 pA
+   * - Least uncontacted, half of 0.21 um
+     - 1.14 pA
+     - 3.03 pA
+     - 3.94 pA
+     - 3.26 pA
+     - 2.87 pA
+     - 4.22 pA
+
+The fix of DR1 draws the pull-up with the least drain area. At the 125 C
+corners this cuts its current 2.2 to 2.7 times when S is a contacted node
+shared with another pfet_01v8_hvt gate, and by about 4 % when S ends in a
+contact of its own. The retention margin of DR1 depends on the charge that
+the pull-up's drain current puts on S, so its estimates are to be taken again
+from extracted netlists when ir_dffp_sleep_1 is drawn.

@@ -13,10 +13,19 @@ they join edge to edge when bits are stacked in alternating R0 and MX
 orientation. The always-on supply KAPWR runs on one vertical met3 track and
 biases every n-well of the slice.
 
-The width was set from the stick plan of the sleep-embedded slice in section 5,
-the widest variant. The numbers in sections 2 to 4 are frozen. Coordinates are
-in microns from the lower left corner of the slice boundary, with the slice in
-R0.
+A slice is a column cell, never a row cell. Its tracks end on its top and
+bottom edges so that they join the tracks of the bits above and below. In
+standard rows they would join unrelated nets of the next row (SLEEP of a slice
+at x 10.12 meets CLK of a slice at x 11.04 in the row above), and KAPWR on its
+vertical met3 track could not reach a row's power grid. The user's register has
+no rows. The LEF of every slice, column and pair is therefore CLASS BLOCK, and
+the 4-bit column is the macro that a block places.
+
+Nothing is drawn outside a slice's boundary, because a block cell's footprint
+and signoff's area figure are its drawn extent. The width was set from the
+stick plan of the sleep-embedded slice in section 6, the widest variant. The
+numbers in sections 2 to 4 are frozen. Coordinates are in microns from the
+lower left corner of the slice boundary, with the slice in R0.
 
 2. Frame dimensions
 ===================
@@ -36,15 +45,15 @@ The frame is given by the values below.
    * - Slice width
      - 18.40, 40 columns of 0.46
      - area 50.048 um2 per bit
-   * - Site
-     - unithd, symmetry X Y
-     - LEF class CORE for a slice, BLOCK for a column
+   * - Abstract
+     - LEF class BLOCK, symmetry X Y, no site
+     - the same for columns and pairs
    * - VGND rail
-     - met1, y -0.24 to 0.24, full width
-     - li under it, y -0.085 to 0.085, full width
+     - met1, y 0 to 0.24, full width
+     - the mirrored neighbour draws the other half
    * - VPWR rail
-     - met1, y 2.48 to 2.96, full width
-     - li under it, y 2.635 to 2.805, full width
+     - met1, y 2.48 to 2.72, full width
+     - the mirrored neighbour draws the other half
    * - CLK track
      - met2, 0.14 wide, centre x 6.21
      - y 0 to 2.72
@@ -66,8 +75,11 @@ The frame is given by the values below.
    * - Tap column
      - x 13.34 to 13.80, one site under the KAPWR track
      - p-tap and n-tap of the slice
+   * - Supply via column
+     - x 0.96 to 5.94
+     - no met2 or met3 within 0.54 of the top or bottom edge
    * - N-well
-     - y 1.305 to 2.91, x -0.19 to 18.59
+     - y 1.305 to 2.72, x 0 to 18.40
      - tied to KAPWR, never to VPWR
 
 Every met2 track and stub centre lies on the kit's met2 grid (0.23 plus a
@@ -76,11 +88,11 @@ multiple of 0.46), so that a router reaches them on its own tracks.
 3. Rules of the frame
 =====================
 
-3.1 Rails and contacts
-----------------------
+3.1 Edges, rails and contacts
+-----------------------------
 
-The rules below keep a slice clean beside itself, beside its mirror image and
-beside the kit's cells in rows that share rails.
+The rules below keep a slice clean beside its mirror image, above and below,
+and beside the mirror image of its column, left and right.
 
 .. list-table::
    :header-rows: 1
@@ -88,30 +100,51 @@ beside the kit's cells in rows that share rails.
 
    * - Subject
      - Rule
+   * - Boundary
+     - No shape lies outside x 0 to 18.40 and y 0 to 2.72. The rails, the
+       n-well, the implants and the tracks end on the edges and merge with the
+       neighbour's.
    * - Rail contacts
-     - An mcon on a rail is placed only at a site column centre (x = 0.23 plus a
-       multiple of 0.46), where the kit's cells place theirs, because two
-       contacts of neighbouring rows on one rail must either coincide or keep
-       0.19 apart.
-   * - Li near the rails
-     - Li of any other net stays between y 0.255 and 2.465, 0.17 clear of the
-       rail li that every kit cell draws along its whole width.
-   * - Inner metal at the sides
-     - No inner li, met1 or met2 reaches a side edge. Only the rails and the
-       n-well cross the sides.
+     - An mcon on a rail is centred 0.18 inside the edge, so that it keeps the
+       0.19 mcon spacing to the mirrored neighbour's mcon at the same x. Its
+       met1 grows a tab from the rail to 0.295 inside the edge.
+   * - Li at the rails
+     - No li lies within 0.085 of the top or bottom edge, so that li of two
+       mirrored neighbours keeps 0.17 apart. No li is drawn along the rails.
+   * - Inner shapes at the sides
+     - Diffusion keeps 0.135, poly 0.105, li 0.085 and met1 and met2 0.07
+       from a side edge, so that a slice is clean beside its mirror image in
+       the next column.
+   * - Inner met1 at the rails
+     - Met1 of any other net keeps 0.14 from the rail tabs, so it lies
+       between y 0.435 and 2.285.
    * - Implants
-     - nsdm covers y -0.19 to 1.015 and psdm covers y 1.355 to 2.91 over the
-       whole width, as in the kit's cells, except in the tap column, which
-       carries the kit tap's arrangement (nsdm y -0.19 to 0.19 and 1.395 to
-       2.53, psdm y 0.19 to 0.975 and 2.53 to 2.91). Magic writes them from
-       mask hints in the .mag file.
+     - nsdm covers y 0 to 1.015 and psdm covers y 1.355 to 2.72 over the whole
+       width, except in the tap column, which carries psdm from y 0 to 0.975
+       over the p-tap and nsdm from y 1.395 to 2.72 over the n-tap. Magic
+       writes them from mask hints in the .mag file.
    * - Threshold implant
      - No hvtp band is drawn across the frame. A slice with pfet_01v8_hvt
        devices draws hvtp over them alone, at least 0.38 from the side edges.
    * - Marker
      - No areaid.sc is drawn, so the least transistor width is 0.42.
 
-3.2 Wells and taps
+3.2 Supply via column
+---------------------
+
+A block's power grid reaches the rails through via stacks from met4 straps
+laid along the column. Every slice keeps the supply via column, x 0.96 to 5.94,
+free of met2 and met3 within 0.54 of its top and bottom edges, which is the
+0.24 half rail and 0.30 for the via stack's met2 and met3 pads. A VPWR strap
+and a VGND strap, each 1.6 wide, fit in it side by side. Met2 and met3 may
+cross the column between those bands. KAPWR is reached by a met4 strap laid
+over its met3 track.
+
+The project's own test reads every committed slice and fails on a met2 or met3
+shape, a via included, that enters these bands or the band of the KAPWR stack
+(section 3.3).
+
+3.3 Wells and taps
 ------------------
 
 Every slice ties its own wells.
@@ -124,11 +157,17 @@ Every slice ties its own wells.
      - Rule
    * - P-tap
      - psubdiff at x 13.485 to 13.655, y 0.32 to 0.845, with its contact 0.12
-       from both ends, tied to the VGND rail through li and an mcon at x 13.57.
+       from the top end, tied to the VGND rail through li and an mcon at
+       (13.57, 0.18).
    * - N-tap
      - nsubdiff at x 13.485 to 13.655, y 1.525 to 2.40, with two contacts 0.12
        from the ends, tied to the KAPWR track through li, mcon, via1 and via2
-       stacked at (13.57, 2.195).
+       stacked on the lower contact at (13.57, 1.73).
+   * - KAPWR stack
+     - The stack's met2 ends at y 1.955, 0.525 from the VPWR rail, and every
+       met2 of the tap column keeps at least 0.30 from that rail, so that a
+       grid's via stack on the rail under a strap over KAPWR keeps met2
+       spacing.
    * - Tap reach
      - Every diffusion lies within 15 um of a tap of its well, so a slice needs
        no tap cell beside it.
@@ -136,27 +175,28 @@ Every slice ties its own wells.
      - KAPWR rises first and falls last, and VPWR never exceeds KAPWR by more
        than 0.3 V, because every p-diffusion on VPWR sits in a KAPWR well.
 
-3.3 Wells beside other cells
+3.4 Wells beside other cells
 ----------------------------
 
-The n-well of a slice extends 0.19 past both side edges and 0.19 past the VPWR
-edge, so that the wells of neighbouring slices merge. A kit cell placed against
-a slice merges its VPWR-tied n-well with the slice's KAPWR-tied one in the same
-way. For a column whose VPWR and KAPWR are both always on, this only joins two
-supplies at one potential. For a column whose VPWR is gated, it would feed the
-gated VPWR from KAPWR through the well and the kit's taps, and VPWR would not
-collapse in sleep.
+The n-well of a slice ends on its side edges and on its VPWR edge, so that the
+wells of neighbouring slices and of a mirrored neighbouring column merge edge
+to edge. A kit cell placed against a column would merge its VPWR-tied n-well
+with the column's KAPWR-tied one. For a column whose VPWR and KAPWR are both
+always on, this only joins two supplies at one potential. For a column whose
+VPWR is gated, it would feed the gated VPWR from KAPWR through the well and the
+kit's taps, and VPWR would not collapse in sleep.
 
 A column whose VPWR is gated must therefore keep at least 1.27 um, the n-well
-spacing, between its KAPWR-tied n-wells and any other n-well on every side.
-Until a well end slice exists, this is a placement halo of 1.46 um from each
-side edge (1.27 um beyond the 0.19 um overhang). A 4-bit column ends in VGND at
-both its bottom and top edges, where the nearest n-well of a column ends 1.305
-um inside the edge. A column of an odd number of slices ends at a VPWR edge and
-needs the halo there too. The check of one header-gated column placed beside
-kit rows is planned with that column.
+spacing, between its KAPWR-tied n-wells and any other n-well. The column's
+wells end on its edges and a kit cell's n-well overhangs its own edge by 0.19
+um, so the gap between the edges must be at least 1.27 + 0.19 = 1.46 um. On
+the site grid this is a placement halo of 4 sites (1.84 um) from each side
+edge. A 4-bit column ends in VGND at both its bottom and top edges, where the
+nearest n-well of the column ends 1.305 um inside the edge. A column of an odd
+number of slices ends at a VPWR edge and needs the halo there too. The check
+of one header-gated column placed beside kit rows is planned with that column.
 
-3.4 Pins and ports
+3.5 Pins and ports
 ------------------
 
 Every slice has the ports below, labelled on metal in its top cell. The
@@ -194,11 +234,11 @@ place of D and no CLK or Q.
    * - VGND
      - inout
      - met1
-     - the VGND rail
+     - the VGND half rail
    * - VPWR
      - inout
      - met1
-     - the VPWR rail
+     - the VPWR half rail
    * - Q
      - output
      - met2
@@ -212,16 +252,136 @@ met2 or by a via2 from met3, and to the tracks anywhere along them.
 ==========
 
 A 4-bit column holds bits 0 to 3 from the bottom, bit 0 in R0 at y 0, bit 1 in
-MX with its VPWR rail shared with bit 0, and so on. It is 18.40 by 10.88 um.
-VGND lies at y 0, 5.44 and 10.88, and VPWR at y 2.72 and 8.16. These rail pieces
-are joined by the level above, as a row cell's rails are. CLK, SLEEP, SLEEPB and
-KAPWR are each one piece over the whole column. The ports are CLK, D[0] to
-D[3], SLEEP, SLEEPB, KAPWR, VGND, VPWR and Q[0] to Q[3].
+MX with its VPWR rail shared with bit 0, and so on. It is 18.40 by 10.88 um,
+CLASS BLOCK, and is the placeable unit. VGND lies at y 0, 5.44 and 10.88, and
+VPWR at y 2.72 and 8.16, with half rails at the column's bottom and top edges.
+These rail pieces are joined by the level above. CLK, SLEEP, SLEEPB and KAPWR
+are each one piece over the whole column. The ports are CLK, D[0] to D[3],
+SLEEP, SLEEPB, KAPWR, VGND, VPWR and Q[0] to Q[3].
 
-5. Stick plans
+Each column is listed as a cell of its own, so that DRC and LVS see its slices
+abutted above and below. The pair ir_col4x2_c2mos is listed as well. It places
+two baseline columns side by side, the second mirrored about the y axis, so
+that DRC and LVS see columns abutted on their sides, with their rails, wells
+and implants merged on the shared edge. Its tracks keep a suffix [0] or [1] for
+the left and right column, its data bits run from D[0] to D[7] and Q[0] to
+Q[7], and its two KAPWR tracks are one port, because the merged wells join
+them.
+
+5. Baseline layout
+==================
+
+5.1 Placement
+-------------
+
+ir_dffp_c2mos_1 is drawn at the kit's 0.46 um gate pitch, with the 22
+transistors in two diffusion islands, each shared by the n row and the p row.
+Two islands are the fewest that the netlist allows, because VPWR and three
+output nodes (mb, clkb and Q) end an odd number of p devices. The islands
+read, from left to right, with gate signals in bars and the p-half signal first
+at a cut column:
+
+.. code-block:: text
+
+   island A  mb |m| VPWR |D| a1 |CLK,CLKB| m |CLKB,CLK| a2 |mb| VPWR
+   island B  CLKB |CLK| VPWR |mb| a3 |CLKB,CLK| n |CLK,CLKB| a4 |Q| VPWR |n| Q
+
+Gates are 0.46 apart across a contacted node, 0.48 or 0.51 beside a cut gate,
+and 0.69 or 0.775 across the output node between the two cut gates of a pair.
+Island A spans x 1.945 to 4.91 and island B x 5.18 to 8.49. The logic lies
+around the CLK track, so that the clock wires are short, and the D wire is 2.1
+um long. The Q wire runs 10.0 um on met1 from the slave feedback gate to the
+fixed Q pin.
+
+5.2 Rows and tracks
+-------------------
+
+The baseline uses the rows below inside the frame. They are the baseline's own
+and are not frozen.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Row
+     - Use
+   * - ndiff, y 0.235 to 0.655
+     - nfets, W 0.42, contacts at y 0.445
+   * - pdiff, y 1.78 to 2.48
+     - pfets, W 0.70, contacts at y 1.925 and 2.335 on output nodes, at y
+       2.335 alone on VPWR nodes
+   * - Poly pads, y 0.94
+     - the n half of a cut gate, and the gates of m, CLK at the clock
+       inverter and Q
+   * - Poly pads, y 1.40
+     - the gates of mb and n
+   * - Poly pads, y 1.46
+     - the p half of a cut gate, 0.33 wide, and the gate of D
+   * - met1, y 0.55
+     - CLKB to the outer cut gates, by li along the gate over the channel
+   * - met1, y 0.94
+     - m, then CLK to the inner cut gates and the clock inverter, then Q to
+       its pin
+   * - met1, y 1.33
+     - mb, then n
+   * - met1, y 1.72
+     - D from its pin, then CLKB to the inner cut gates
+   * - met1, y 2.11
+     - CLK to the outer cut gates, by li along the gate over the channel
+
+A poly pad keeps 0.235 from p-diffusion (licon.9 with psdm.5a), which sets the
+high pad row at 1.46 and makes the p-half pad of a cut gate 0.33 wide, so that
+it keeps 0.21 of poly from the low pad below it. The output node between two
+cut gates joins its n and p contacts with an li column, and at an island end
+that column steps 0.11 outward, clear of the end gate's pad.
+
+5.3 Density
+-----------
+
+The table below compares the baseline at the former 0.92 um gate pitch with
+the redrawn one, and both with the kit's dfxtp_1. Wiring capacitance is the sum
+of the coupling capacitors in the netlist that `signoff extract` writes, which
+signoff reports as ir_dffp_c2mos_1.wiring_fF. Diffusion area is the sum of AD
+and AS over the devices of the same netlist. Each row comes from one run of
+signoff 1.6c, `signoff extract signoff/retention.toml ir_dffp_c2mos_1
+sky130_fd_sc_hd__dfxtp_1`, on 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 18 18
+
+   * - Layout
+     - Run
+     - Wiring capacitance (fF)
+     - Diffusion area (um2)
+   * - ir_dffp_c2mos_1 at 0.92 um pitch
+     - commit 2ac4bec
+     - 18.25
+     - 10.14
+   * - ir_dffp_c2mos_1 at 0.46 um pitch
+     - the commit that adds this section
+     - 14.61
+     - 5.18
+   * - sky130_fd_sc_hd__dfxtp_1
+     - either run, the kit's layout
+     - 11.54
+     - 5.00
+
+A drawn 0.70 um pfet had 0.27 um2 of drain area between two gates and 0.37 um2
+at an island end. It now has 0.109 um2 on a contacted node shared by two gates,
+0.116 to 0.126 um2 on an uncontacted series node, 0.189 to 0.219 um2 on the
+output node between two cut gates and 0.196 um2 at an island end. The redrawn area was
+checked by hand from the drawing: each island's diffusion length times 1.12 um
+of n and p width, less 0.15 um of gate per column, gives 2.481 um2 for island
+A and 2.699 um2 for island B, 5.180 um2 in all, as extracted. The wiring
+capacitance that remains is mostly the frame's own. KAPWR (its met3 track and
+n-well) carries 4.90 fF, 3.39 fF of it to VGND, and the SLEEP and SLEEPB
+tracks, which the baseline leaves unconnected, carry 0.76 fF.
+
+6. Stick plans
 ==============
 
-5.1 Method
+6.1 Method
 ----------
 
 Each variant was planned as one row of pfets in the n-well and one row of nfets
@@ -234,7 +394,7 @@ times 0.46 plus 0.25 for the contacts at its ends, and each further island adds
 0.10. The tap column breaks the p row for 0.44 more than an ordinary island
 spacing, and the slice edges take 0.27 in all.
 
-5.2 Device counts
+6.2 Device counts
 -----------------
 
 The counts below are by role. A path is one of the seven pull-up and pull-down
@@ -288,7 +448,7 @@ master feedback, slave input, slave inverter and slave feedback).
      - two paths from A to SLEEP and SLEEPB, pfets in three fingers and nfets
        in stacked pairs
 
-5.3 Widths
+6.3 Widths
 ----------
 
 The estimated length of the longer row of each variant is given below, with the
@@ -308,14 +468,8 @@ common frame width of 18.40 um. Taps and edges are included.
      - 11
      - 11
      - 2
-     - 12.3
-     - 30 used of 40, at a 0.92 um gate pitch
-   * - ir_dffp_c2mos_1 at 0.46 pitch
-     - 11
-     - 11
-     - 2
-     - 6.1
-     - 14
+     - 6.5
+     - 15 used of 40, at a 0.46 um gate pitch
    * - ir_dffp_sleep_1
      - 33
      - 27
@@ -335,56 +489,16 @@ common frame width of 18.40 um. Taps and edges are included.
      - 6.4
      - 14
 
-The sleep-embedded p row is built from two islands of eight gates (each
-clocked pair shares its output node, with P1 of both stages on either side of
-it and P0 at the two ends), one island of the three inverters' pull-ups and
-sleep devices, and two islands of the latch and its control. Its 33 gates come
-to 15.18 um at 0.46 pitch. The four uncontacted series nodes save 0.40 um, the
-longer pull-up adds 0.20 um, the five islands add 2.33 um, the tap column 0.44
-um and the edges 0.27 um, so 18.02 um in all, 39.2 columns. The common width is
-therefore 40 columns, which is also the plan's limit. It leaves 0.38 um, less
-than one gate, so P1 can be drawn wider than 0.42 um only by folding it into a
-gate position that the estimate spends on an island break.
-
-The baseline is drawn at a 0.92 um gate pitch because the frame gives it the
-room. Its wiring then needs only li and five met1 tracks, and every contact
-lies on a site column centre.
-
-5.4 Tracks and contact rows of the baseline
--------------------------------------------
-
-The baseline uses the rows below inside the frame. They are the baseline's own
-and are not frozen.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 70
-
-   * - Row
-     - Use
-   * - ndiff, y 0.27 to 0.69
-     - nfets, W 0.42
-   * - pdiff, y 1.77 to 2.47
-     - pfets, W 0.70
-   * - Poly contacts, y 0.965
-     - gates of the n half of a cut poly column, and any full column
-   * - Poly contacts, y 1.445
-     - gates of the p half of a cut poly column, and any full column
-   * - met1, y 0.595
-     - m, and CLK to the n-half gates
-   * - met1, y 0.965
-     - CLKB to the n-half gates, and Q
-   * - met1, y 1.445
-     - D, and CLKB to the p-half gates
-   * - met1, y 1.815
-     - mb, and n
-   * - met1, y 2.185
-     - CLK to the p-half gates
-
-The two chains of the baseline are, from left to right, with gate signals in
-bars and the p-half signal first at a cut column:
-
-.. code-block:: text
-
-   chain 1  mb |m| VPWR |D| a1 |CLK,CLKB| m |CLKB,CLK| a2 |mb| VPWR |CLK| CLKB
-   chain 2  VPWR |mb| a3 |CLKB,CLK| n |CLK,CLKB| a4 |Q| VPWR |n| Q
+The drawn baseline is 0.4 um longer than its stick estimate of 6.1 um, because its four
+cut gates need room for two pads each and their output nodes need li columns
+between the pad rows (section 5). The sleep-embedded p row is built from two
+islands of eight gates (each clocked pair shares its output node, with P1 of
+both stages on either side of it and P0 at the two ends), one island of the
+three inverters' pull-ups and sleep devices, and two islands of the latch and
+its control. Its 33 gates come to 15.18 um at 0.46 pitch. The four uncontacted
+series nodes save 0.40 um, the longer pull-up adds 0.20 um, the five islands
+add 2.33 um, the tap column 0.44 um and the edges 0.27 um, so 18.02 um in all,
+39.2 columns. The common width is therefore 40 columns, which is also the
+plan's limit. It leaves 0.38 um, less than one gate, so P1 can be drawn wider
+than 0.42 um only by folding it into a gate position that the estimate spends
+on an island break.

@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# column.tcl   4-bit register column from one slice
+# column.tcl   4-bit register column and side-by-side pair
 # -----------------------------------------------------------------------------
 #
 # Bits stack upward from bit 0, alternating R0 and MX, so that each pair of
@@ -8,19 +8,21 @@
 
 source [file join [file dirname [info script]] shapes.tcl]
 
+namespace eval frame {
+    variable bits 4
+}
+
 proc drawColumn {column slice} {
-    set here [file dirname [info script]]
-    addpath [file join $here .. cells $slice]
+    addpath [drawingFolder]
     cellname create $column
     load $column
     snap internal
 
     set h $frame::height
-    set bits 4
-    set top [expr {$bits * $h}]
+    set top [expr {$frame::bits * $h}]
 
     # bits
-    for {set bit 0} {$bit < $bits} {incr bit} {
+    for {set bit 0} {$bit < $frame::bits} {incr bit} {
         box values 0 0 0 0
         if {$bit % 2 == 0} {
             getcell $slice child 0 0 parent 0 [um [expr {$bit * $h}]]
@@ -30,60 +32,120 @@ proc drawColumn {column slice} {
         identify bit$bit
     }
 
-    # The labels sit on copies of the slices' own metal, so that each one
-    # lands on a shape of the column cell.
-    set t [expr {$frame::trackWidth / 2.0}]
-    set s [expr {$frame::stubWidth / 2.0}]
-    set k [expr {$frame::kapwrWidth / 2.0}]
-    set index 1
-
-    pinPaint CLK metal2 [expr {$frame::xCLK - $t}] 0 [expr {$frame::xCLK + $t}] $top $index input clock
-    incr index
-
-    for {set bit 0} {$bit < $bits} {incr bit} {
-        lassign [stub $bit 0.895 1.995] y1 y2
-        pinPaint D\[$bit\] metal2 [expr {$frame::xD - $s}] $y1 [expr {$frame::xD + $s}] $y2 $index input signal
-        incr index
-    }
-
-    pinPaint SLEEP  metal2 [expr {$frame::xSLEEP - $t}]  0 [expr {$frame::xSLEEP + $t}]  $top $index input signal
-    incr index
-    pinPaint SLEEPB metal2 [expr {$frame::xSLEEPB - $t}] 0 [expr {$frame::xSLEEPB + $t}] $top $index input signal
-    incr index
-    pinPaint KAPWR  metal3 [expr {$frame::xKAPWR - $k}]  0 [expr {$frame::xKAPWR + $k}]  $top $index inout power
-    incr index
-
-    # rails: VGND on even edges, VPWR on odd ones
-    foreach {net parity} {VGND 0 VPWR 1} {
-        for {set edge $parity} {$edge <= $bits} {incr edge 2} {
-            set y [expr {$edge * $h}]
-            pinPaint $net metal1 0 [expr {$y - $frame::railHalf}] $frame::width [expr {$y + $frame::railHalf}] $index inout \
-                [expr {$net eq "VGND" ? "ground" : "power"}]
-        }
-        incr index
-    }
-
-    for {set bit 0} {$bit < $bits} {incr bit} {
-        lassign [stub $bit 0.415 1.515] y1 y2
-        pinPaint Q\[$bit\] metal2 [expr {$frame::xQ - $s}] $y1 [expr {$frame::xQ + $s}] $y2 $index output signal
-        incr index
-    }
+    labelColumns {{} 0} $frame::width
 
     box values 0 0 [um $frame::width] [um $top]
     property FIXED_BBOX [box values]
     property LEFclass BLOCK
-    set path [file join $here .. cells $column $column]
-    save $path
+    property LEFsymmetry "X Y"
+    saveStamped $column
+}
 
-    # Magic records the slice's folder as it was found on the search path.
-    # The saved reference is made relative to the column's own folder.
-    set handle [open $path.mag]
-    set text [read $handle]
-    close $handle
-    regsub -all -line "^(use $slice +bit\\d+) .*$" $text "\\1 ../$slice" text
-    set handle [open $path.mag w]
-    puts -nonewline $handle $text
-    close $handle
+# Two columns side by side, the second mirrored about the y axis, so that
+# their rails, wells and implants meet on the shared edge.
+proc drawPair {pair column} {
+    addpath [drawingFolder]
+    cellname create $pair
+    load $pair
+    snap internal
+
+    set w $frame::width
+    set top [expr {$frame::bits * $frame::height}]
+
+    box values 0 0 0 0
+    getcell $column child 0 0 parent 0 0
+    identify left
+    box values 0 0 0 0
+    getcell $column h child 0 0 parent [um [expr {2 * $w}]] 0
+    identify right
+
+    labelColumns {{[0]} 0 {[1]} 1} [expr {2 * $w}]
+
+    box values 0 0 [um [expr {2 * $w}]] [um $top]
+    property FIXED_BBOX [box values]
+    property LEFclass BLOCK
+    property LEFsymmetry "X Y"
+    saveStamped $pair
+}
+
+# -----------------------------------------------------------------------------
+# Pins
+# -----------------------------------------------------------------------------
+
+# x in a column that may be mirrored into the right half of a pair
+proc columnX {x mirror} {
+    return [expr {$mirror ? 2 * $frame::width - $x : $x}]
+}
+
+# Labels the tracks, stubs and rails of one column, or of both columns of a
+# pair, where sides holds a suffix and a mirror flag for each column. The
+# labels sit on copies of the slices' own metal, so that each one lands on a
+# shape of the labelled cell.
+proc labelColumns {sides width} {
+    set top [expr {$frame::bits * $frame::height}]
+    set t [expr {$frame::trackWidth / 2.0}]
+    set k [expr {$frame::kapwrWidth / 2.0}]
+    set index 1
+
+    foreach {suffix mirror} $sides {
+        set x [columnX $frame::xCLK $mirror]
+        pinPaint CLK$suffix metal2 [expr {$x - $t}] 0 [expr {$x + $t}] $top $index input clock
+        incr index
+    }
+
+    set index [stubPins D $frame::xD 0.895 1.995 input $sides $index]
+
+    foreach track {SLEEP SLEEPB} {
+        foreach {suffix mirror} $sides {
+            set x [columnX [set frame::x$track] $mirror]
+            pinPaint $track$suffix metal2 [expr {$x - $t}] 0 [expr {$x + $t}] $top $index input signal
+            incr index
+        }
+    }
+
+    # KAPWR keeps one name in a pair, because the merged wells join its tracks
+    foreach {suffix mirror} $sides {
+        set x [columnX $frame::xKAPWR $mirror]
+        pinPaint KAPWR metal3 [expr {$x - $k}] 0 [expr {$x + $k}] $top $index inout power
+    }
+    incr index
+
+    foreach {net use} {VGND ground VPWR power} {
+        railPins $net $width $index $use
+        incr index
+    }
+
+    stubPins Q $frame::xQ 0.415 1.515 output $sides $index
+}
+
+# data stubs of every bit, counted upward and then across, from index on;
+# returns the next index
+proc stubPins {name xStub y1 y2 class sides index} {
+    set s [expr {$frame::stubWidth / 2.0}]
+    set bit 0
+    foreach {suffix mirror} $sides {
+        set x [columnX $xStub $mirror]
+        for {set row 0} {$row < $frame::bits} {incr row} {
+            lassign [stub $row $y1 $y2] low high
+            pinPaint $name\[$bit\] metal2 [expr {$x - $s}] $low [expr {$x + $s}] $high $index $class signal
+            incr bit
+            incr index
+        }
+    }
+    return $index
+}
+
+# VGND on even edges, VPWR on odd ones, halves at the column's ends
+proc railPins {net width index use} {
+    set h $frame::height
+    set top [expr {$frame::bits * $h}]
+    set parity [expr {$net eq "VGND" ? 0 : 1}]
+    for {set edge $parity} {$edge <= $frame::bits} {incr edge 2} {
+        set y [expr {$edge * $h}]
+        set low [expr {max(0.0, $y - $frame::railHalf)}]
+        set high [expr {min($top, $y + $frame::railHalf)}]
+        pinPaint $net metal1 0 $low $width $high $index inout $use
+    }
 }
 
 # a pin's span in bit, mirrored in the odd bits

@@ -4,15 +4,28 @@
 
 source [file join [file dirname [info script]] shapes.tcl]
 
-# device rows, poly contact rows and met1 tracks of this slice
+# device rows, poly pad rows and met1 tracks of this slice
 namespace eval frame {
-    variable ndiffBottom   0.27
-    variable ndiffTop      0.69
-    variable pdiffBottom   1.77
-    variable pdiffTop      2.47
-    variable padLow        0.965
-    variable padHigh       1.445
-    variable tracks        {0.595 0.965 1.445 1.815 2.185}
+    variable ndiffBottom   0.235
+    variable ndiffTop      0.655
+    variable pdiffBottom   1.78
+    variable pdiffTop      2.48
+    variable nContactY     0.445
+    variable pContactY     {1.925 2.335}
+    variable gateBottom    0.105
+    variable gateTop       2.615
+
+    # poly pads: low and high rows of a cut gate, middle row of a full gate
+    variable padLow        0.94
+    variable padMiddle     1.40
+    variable padHigh       1.46
+
+    # met1 tracks
+    variable t1            0.55
+    variable t2            0.94
+    variable t3            1.33
+    variable t4            1.72
+    variable t5            2.11
 }
 
 set cell ir_dffp_c2mos_1
@@ -27,155 +40,159 @@ drawTaps
 # Placement
 # -----------------------------------------------------------------------------
 #
-# Gates sit at x = 2.07 + 0.92 p, on site column centres. Diffusion nodes sit half-way between.
-# Chain one holds the master inverter, master input stage, master feedback
-# stage and clock inverter. Chain two holds the slave input stage, slave
-# feedback stage and slave inverter.
+# Island A holds the master inverter, master input stage and master feedback
+# stage, island B the clock inverter, slave input stage, slave feedback stage
+# and slave inverter. Gates sit 0.46 apart across a contacted node, 0.48 or
+# 0.51 beside a cut gate, whose high pad is wide, and a cut gate keeps 0.345
+# from a node whose li column runs between the rows.
 
-proc at {position} {
-    return [expr {2.07 + 0.92 * $position}]
+set a 2.07
+foreach {name offset} {
+    N0 0      g1 0.23   N1 0.46   g2 0.69   g3 1.20   N3 1.545  g4 1.975
+    g5 2.485  N5 2.715
+    M0 3.235  h1 3.465  M1 3.695  h2 3.925  h3 4.435  M3 4.78   h4 5.125
+    h5 5.605  M5 5.835  h6 6.065  M6 6.295
+} {
+    set x($name) [expr {$a + $offset}]
 }
 
-set low   $frame::padLow
-set high  $frame::padHigh
-lassign $frame::tracks t1 t2 t3 t4 t5
+# -----------------------------------------------------------------------------
+# Diffusion
+# -----------------------------------------------------------------------------
 
-# diffusion
-foreach {first last} {-0.5 5.5 6.5 11.5} {
-    set x1 [expr {[at $first] - 0.145}]
-    set x2 [expr {[at $last] + 0.145}]
+foreach {first last} {N0 N5 M0 M6} {
+    set x1 [expr {$x($first) - 0.125}]
+    set x2 [expr {$x($last) + 0.125}]
     rect ndiff $x1 $frame::ndiffBottom $x2 $frame::ndiffTop
     rect pdiff $x1 $frame::pdiffBottom $x2 $frame::pdiffTop
 }
 
-# diffusion nodes: rail ties and outputs; a1 to a4 stay uncontacted
-set rails   {0.5 4.5 6.5 10.5}
-set outputs {-0.5 2.5 5.5 8.5 11.5}
-
-foreach position [concat $rails $outputs] {
-    set x [at $position]
-    diffContact ndiffc $x 0.48
-    diffContact pdiffc $x 1.955
-    diffContact pdiffc $x 2.295
+# rail nodes, one p contact to keep the pad rows clear below it
+foreach node {N1 N5 M1 M5} {
+    diffContact ndiffc $x($node) $frame::nContactY
+    groundTie $x($node) $frame::nContactY
+    diffContact pdiffc $x($node) [lindex $frame::pContactY 1]
+    powerTie $x($node) [lindex $frame::pContactY 1]
 }
 
-foreach position $rails {
-    set x [at $position]
-    liColumn $x -0.085 0.645
-    square viali $x 0 0.17
-    liColumn $x 1.79 2.805
-    square viali $x $frame::height 0.17
+# Output nodes join their n and p contacts with an li column. At the island
+# ends the column steps 0.11 outward, clear of the pad of the end gate.
+proc outputNode {x shift} {
+    diffContact ndiffc $x $frame::nContactY
+    foreach y $frame::pContactY {
+        diffContact pdiffc $x $y
+    }
+    set column [expr {$x + $shift}]
+    set low [expr {$frame::nContactY - 0.165}]
+    set high [expr {[lindex $frame::pContactY end] + 0.165}]
+    rect locali [expr {min($x, $column) - 0.085}] $low [expr {max($x, $column) + 0.085}] [expr {$frame::nContactY + 0.165}]
+    rect locali [expr {min($x, $column) - 0.085}] [lindex $frame::pContactY 0] [expr {max($x, $column) + 0.085}] $high
+    liColumn $column $low $high
+    return $column
 }
 
-foreach position $outputs {
-    liColumn [at $position] 0.315 2.46
-}
+set column(N0) [outputNode $x(N0) -0.11]
+set column(N3) [outputNode $x(N3) 0]
+set column(M0) [outputNode $x(M0) -0.11]
+set column(M3) [outputNode $x(M3) 0]
+set column(M6) [outputNode $x(M6) 0.11]
 
 # -----------------------------------------------------------------------------
 # Gates
 # -----------------------------------------------------------------------------
 
-# full-height gate with one pad
-proc fullGate {position row} {
-    set x [at $position]
-    rect poly [expr {$x - 0.075}] 0.14 [expr {$x + 0.075}] 2.60
-    polyPad $x $row
+proc fullGate {x pad} {
+    rect poly [expr {$x - 0.075}] $frame::gateBottom [expr {$x + 0.075}] $frame::gateTop
+    polyPad $x $pad
 }
 
-# gate cut in two: the n half ends at the low pad, the p half at the high pad
-proc splitGate {position} {
-    set x [at $position]
-    rect poly [expr {$x - 0.075}] 0.14 [expr {$x + 0.075}] 1.10
-    rect poly [expr {$x - 0.075}] 1.31 [expr {$x + 0.075}] 2.60
+# a cut gate: the n half ends at the low pad, the p half starts at the high one
+proc cutGate {x} {
+    rect poly [expr {$x - 0.075}] $frame::gateBottom [expr {$x + 0.075}] $frame::padLow
+    rect poly [expr {$x - 0.075}] $frame::padHigh [expr {$x + 0.075}] $frame::gateTop
     polyPad $x $frame::padLow
-    polyPad $x $frame::padHigh
+    polyPad $x $frame::padHigh 1
 }
 
-fullGate 0 $low
-fullGate 1 $high
-splitGate 2
-splitGate 3
-fullGate 4 $high
-fullGate 5 $low
-fullGate 7 $high
-splitGate 8
-splitGate 9
-fullGate 10 $low
-fullGate 11 $high
+fullGate $x(g1) $frame::padLow
+fullGate $x(g2) $frame::padHigh
+cutGate  $x(g3)
+cutGate  $x(g4)
+fullGate $x(g5) $frame::padMiddle
+fullGate $x(h1) $frame::padLow
+fullGate $x(h2) $frame::padMiddle
+cutGate  $x(h3)
+cutGate  $x(h4)
+fullGate $x(h5) $frame::padLow
+fullGate $x(h6) $frame::padMiddle
 
 # -----------------------------------------------------------------------------
-# Pads and strips to their met1 tracks
+# Pads to their tracks
 # -----------------------------------------------------------------------------
 
-# pad reaches: down to t1, up to t4 or t5
-proc down {position} {
-    set x [at $position]
-    liColumn $x 0.51 $frame::padLow
-    mcon $x [lindex $frame::tracks 0]
+# The outer cut gates of each pair run li along the gate over the channel,
+# down to t1 and up to t5, because the node beside them is uncontacted or
+# 0.345 away.
+foreach gate {g3 h4} {
+    liColumn $x($gate) [expr {$frame::t1 - 0.085}] $frame::padLow
+    mcon $x($gate) $frame::t1
+    liColumn $x($gate) $frame::padHigh [expr {$frame::t5 + 0.085}]
+    mcon $x($gate) $frame::t5
 }
 
-proc up {position track} {
-    set x [at $position]
-    set y [lindex $frame::tracks $track]
-    liColumn $x $frame::padHigh [expr {$y + 0.085}]
-    mcon $x $y
+# low pads on t2
+foreach gate {g1 g4 h1 h3 h5} {
+    mcon $x($gate) $frame::t2
 }
 
-proc on {position track} {
-    mcon [at $position] [lindex $frame::tracks $track]
+# middle pads on t3
+foreach gate {g5 h2 h6} {
+    mcon $x($gate) $frame::t3
 }
 
-# m: master node to the master inverter
-on 2.5 0
-down 0
-m1Track $t1 [at 0] [at 2.5]
+# high pads stretched up to t4
+foreach gate {g2 g4 h3} {
+    liColumn $x($gate) $frame::padHigh [expr {$frame::t4 + 0.085}]
+    mcon $x($gate) $frame::t4
+}
 
-# CLK, n half: master feedback, clock inverter, slave input
-down 3
-down 5
-down 8
-m1Track $t1 [at 3] [at 8]
-via1 $frame::xCLK $t1
+# -----------------------------------------------------------------------------
+# Nodes to their tracks
+# -----------------------------------------------------------------------------
 
-# CLKB, n half: master input, slave feedback
-on 2 1
-on 5.5 1
-on 9 1
-m1Track $t2 [at 2] [at 9]
+mcon $column(N0) $frame::t3
+mcon $column(N3) $frame::t2
+mcon $column(M0) $frame::t1
+mcon $column(M0) $frame::t4
+mcon $column(M3) $frame::t3
+mcon $column(M6) $frame::t2
 
-# Q: strip to the slave feedback gate and the pin
-on 10 1
-on 11.5 1
-m1Track $t2 [at 10] $frame::xQ
-via1 $frame::xQ $t2
+# -----------------------------------------------------------------------------
+# Tracks
+# -----------------------------------------------------------------------------
 
-# D: pin to the master input gate
-on 1 2
-m1Track $t3 $frame::xD [at 1]
-via1 $frame::xD $t3
+# t1: CLKB from the clock inverter to the outer cut gates
+m1Wire $frame::t1 $x(g3) $x(h4)
 
-# CLKB, p half: master feedback, slave input
-on 3 2
-on 5.5 2
-on 8 2
-m1Track $t3 [at 3] [at 8]
+# t2: m, then CLK, then Q to its pin
+m1Wire $frame::t2 $x(g1) $x(N3)
+m1Wire $frame::t2 $x(g4) $x(h3)
+via1 $frame::xCLK $frame::t2
+m1Wire $frame::t2 $x(h5) $frame::xQ
+via1 $frame::xQ $frame::t2
 
-# mb: master output to master feedback and slave input
-on -0.5 3
-up 4 3
-up 7 3
-m1Track $t4 [at -0.5] [at 7]
+# t3: mb from the master inverter, then n to the slave inverter
+m1Wire $frame::t3 $column(N0) $x(h2)
+m1Wire $frame::t3 $column(M3) $x(h6)
 
-# n: slave node to the slave inverter
-on 8.5 3
-up 11 3
-m1Track $t4 [at 8.5] [at 11]
+# t4: D from its pin, then CLKB to the inner cut gates
+m1Wire $frame::t4 $frame::xD $x(g2)
+via1 $frame::xD $frame::t4
+m1Wire $frame::t4 $x(g4) $x(h3)
 
-# CLK, p half: master input, slave feedback
-up 2 4
-up 9 4
-m1Track $t5 [at 2] [at 9]
-via1 $frame::xCLK $t5
+# t5: CLK to the outer cut gates
+m1Wire $frame::t5 $x(g3) $x(h4)
+via1 $frame::xCLK $frame::t5
 
 # -----------------------------------------------------------------------------
 # Pins
@@ -186,6 +203,7 @@ rect metal2 [expr {$frame::xD - $half}] 0.895 [expr {$frame::xD + $half}] 1.995
 rect metal2 [expr {$frame::xQ - $half}] 0.415 [expr {$frame::xQ + $half}] 1.515
 
 set h $frame::height
+set r $frame::railHalf
 set k [expr {$frame::kapwrWidth / 2.0}]
 set t [expr {$frame::trackWidth / 2.0}]
 pin CLK    metal2 [expr {$frame::xCLK - $t}]    0 [expr {$frame::xCLK + $t}]    $h 1 input clock
@@ -193,9 +211,8 @@ pin D      metal2 [expr {$frame::xD - $half}]   0.895 [expr {$frame::xD + $half}
 pin SLEEP  metal2 [expr {$frame::xSLEEP - $t}]  0 [expr {$frame::xSLEEP + $t}]  $h 3 input signal
 pin SLEEPB metal2 [expr {$frame::xSLEEPB - $t}] 0 [expr {$frame::xSLEEPB + $t}] $h 4 input signal
 pin KAPWR  metal3 [expr {$frame::xKAPWR - $k}]  0 [expr {$frame::xKAPWR + $k}]  $h 5 inout power
-pin VGND   metal1 0 -0.24 $frame::width 0.24 6 inout ground
-pin VPWR   metal1 0 [expr {$h - 0.24}] $frame::width [expr {$h + 0.24}] 7 inout power
+pin VGND   metal1 0 0 $frame::width $r 6 inout ground
+pin VPWR   metal1 0 [expr {$h - $r}] $frame::width $h 7 inout power
 pin Q      metal2 [expr {$frame::xQ - $half}]   0.415 [expr {$frame::xQ + $half}] 1.515 8 output signal
 
-finishSlice
-saveWithHints [file join [file dirname [info script]] .. cells $cell $cell] [implantHints]
+saveSlice $cell

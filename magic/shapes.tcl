@@ -3,7 +3,8 @@
 # -----------------------------------------------------------------------------
 #
 # Every coordinate is in microns, in the slice's own frame (origin at the
-# lower left corner of the boundary, VGND rail centred on y = 0).
+# lower left corner of the boundary, VGND rail along y = 0). Nothing is drawn
+# outside the boundary.
 
 # -----------------------------------------------------------------------------
 # Frame
@@ -14,7 +15,6 @@ namespace eval frame {
     variable height        2.72
     variable railHalf      0.24
     variable wellBottom    1.305
-    variable wellOverhang  0.19
     variable trackWidth    0.14
     variable stubWidth     0.26
     variable kapwrWidth    0.60
@@ -31,6 +31,18 @@ namespace eval frame {
     variable tapLeft      13.34
     variable tapRight     13.80
 
+    # Rail contacts sit this far inside the edge, so that the mcons of two
+    # mirrored neighbours keep the 0.19 um mcon spacing across their shared rail.
+    variable railContact   0.18
+
+    # supply via column, clear of met2 and met3 within band of either edge
+    variable viaLeft       0.96
+    variable viaRight      5.94
+    variable viaBand       0.54
+
+    # every drawing is saved with this stamp, so that a fresh drawing equals
+    # the committed file byte for byte
+    variable stamp         1766188800
 }
 
 # -----------------------------------------------------------------------------
@@ -69,11 +81,16 @@ proc diffContact {type x y} {
     centred locali $x $y 0.17 0.33
 }
 
-# poly contact pad, 0.08 of poly and li to either side along x
-proc polyPad {x y} {
-    centred poly $x $y 0.33 0.27
+# poly contact pad, 0.05 of poly to either side along x and 0.08 along y, or
+# the other way round when wide, with its li stretched 0.08 along y
+proc polyPad {x y {wide 0}} {
+    if {$wide} {
+        centred poly $x $y 0.33 0.27
+    } else {
+        centred poly $x $y 0.27 0.33
+    }
     square polycont $x $y 0.17
-    centred locali $x $y 0.33 0.17
+    centred locali $x $y 0.17 0.33
 }
 
 # mcon, with met1 0.06 beyond it along x and 0.03 along y
@@ -105,15 +122,35 @@ proc liColumn {x y1 y2} {
     rect locali [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
 }
 
-# horizontal met1 on a track, 0.17 wide, from x1 to x2 (both end contacts included)
-proc m1Track {y x1 x2} {
-    rect metal1 [expr {$x1 - 0.145}] [expr {$y - 0.085}] [expr {$x2 + 0.145}] [expr {$y + 0.085}]
+# horizontal met1 wire, 0.14 wide, from the mcon at x1 to the mcon at x2
+proc m1Wire {y x1 x2} {
+    rect metal1 [expr {$x1 - 0.145}] [expr {$y - 0.07}] [expr {$x2 + 0.145}] [expr {$y + 0.07}]
 }
 
 # vertical met2 across the whole slice
 proc m2Track {x} {
     set half [expr {$frame::trackWidth / 2.0}]
     rect metal2 [expr {$x - $half}] 0 [expr {$x + $half}] $frame::height
+}
+
+# -----------------------------------------------------------------------------
+# Rail ties
+# -----------------------------------------------------------------------------
+
+# li from the contact at y down to an mcon inside the VGND rail, whose met1
+# grows a tab above the rail to enclose it
+proc groundTie {x y} {
+    set c $frame::railContact
+    liColumn $x [expr {$c - 0.085}] $y
+    mcon $x $c
+    rect metal1 [expr {$x - 0.145}] 0 [expr {$x + 0.145}] [expr {$c + 0.115}]
+}
+
+proc powerTie {x y} {
+    set c [expr {$frame::height - $frame::railContact}]
+    liColumn $x $y [expr {$c + 0.085}]
+    mcon $x $c
+    rect metal1 [expr {$x - 0.145}] [expr {$c - 0.115}] [expr {$x + 0.145}] $frame::height
 }
 
 # -----------------------------------------------------------------------------
@@ -137,15 +174,12 @@ proc drawFrame {} {
     set h $frame::height
     set r $frame::railHalf
 
-    # rails, with li under them along the whole width as the kit's cells have
-    rect metal1 0 -$r $w $r
-    rect metal1 0 [expr {$h - $r}] $w [expr {$h + $r}]
-    rect locali 0 -0.085 $w 0.085
-    rect locali 0 [expr {$h - 0.085}] $w [expr {$h + 0.085}]
+    # half rails, completed by the mirrored neighbour
+    rect metal1 0 0 $w $r
+    rect metal1 0 [expr {$h - $r}] $w $h
 
-    # n-well across the whole width, past both sides so that neighbours merge
-    rect nwell -$frame::wellOverhang $frame::wellBottom \
-        [expr {$w + $frame::wellOverhang}] [expr {$h + $frame::wellOverhang}]
+    # n-well to the edges, where it merges with the neighbours' wells
+    rect nwell 0 $frame::wellBottom $w $h
 
     # control tracks
     foreach x [list $frame::xCLK $frame::xSLEEP $frame::xSLEEPB] {
@@ -164,8 +198,8 @@ proc drawTaps {} {
     # p-tap
     rect psubdiff [expr {$x - 0.085}] 0.32 [expr {$x + 0.085}] 0.845
     square psubdiffcont $x 0.64 0.17
-    liColumn $x -0.085 0.81
-    square viali $x 0 0.17
+    liColumn $x 0.555 0.81
+    groundTie $x 0.64
 
     # n-tap
     rect nsubdiff [expr {$x - 0.085}] 1.525 [expr {$x + 0.085}] 2.40
@@ -173,34 +207,58 @@ proc drawTaps {} {
     square nsubdiffcont $x 2.195 0.17
     liColumn $x 1.565 2.36
 
-    # stack up to the KAPWR track
-    mcon $x 2.195
-    via1 $x 2.195
-    via2 $x 2.195
+    # The stack to the KAPWR track lands on the lower contact, so that its met2
+    # keeps 0.3 um from the VPWR rail, where a block's via stacks land.
+    mcon $x 1.73
+    via1 $x 1.73
+    via2 $x 1.73
 }
 
 # nsdm and psdm in full-width bands to the cell edges, so that they merge
 # with any neighbour's, and the tap column with the opposite implants
 proc implantHints {} {
     set w $frame::width
+    set h $frame::height
     set left $frame::tapLeft
     set right $frame::tapRight
     return [list \
-        NSDM [list 0 -0.19 $left 1.015  $right -0.19 $w 1.015 \
-                   $left -0.19 $right 0.19  $left 1.395 $right 2.53] \
-        PSDM [list 0 1.355 $left 2.91  $right 1.355 $w 2.91 \
-                   $left 0.19 $right 0.975  $left 2.53 $right 2.91]]
+        NSDM [list 0 0 $left 1.015  $right 0 $w 1.015  $left 1.395 $right $h] \
+        PSDM [list 0 1.355 $left $h  $right 1.355 $w $h  $left 0 $right 0.975]]
+}
+
+# -----------------------------------------------------------------------------
+# Saving
+# -----------------------------------------------------------------------------
+
+# folder of the fresh drawings
+proc drawingFolder {} {
+    set folder [file normalize [file join [file dirname [info script]] .. build mag]]
+    file mkdir $folder
+    return $folder
+}
+
+# Saves the edit cell with the fixed stamp, then rewrites the saved file with
+# a filter over its text.
+proc saveStamped {cell {filter {}}} {
+    set path [file join [drawingFolder] $cell]
+    cellname timestamp $cell $frame::stamp
+    save $path
+    if {$filter eq ""} {
+        return
+    }
+    set handle [open $path.mag]
+    set text [read $handle]
+    close $handle
+    set text [{*}$filter $text]
+    set handle [open $path.mag w]
+    puts -nonewline $handle $text
+    close $handle
 }
 
 # Magic 8.3.629 drops mask hints set with the property command when it
 # saves, so they are written into the saved file as the kit's cells carry
 # them, in the file's own units.
-proc saveWithHints {path hints} {
-    save $path
-    set handle [open $path.mag]
-    set text [read $handle]
-    close $handle
-
+proc withHints {hints text} {
     set scale [expr {[regexp {\nmagscale 1 2\n} $text] ? 200 : 100}]
     set lines {}
     foreach {layer rects} $hints {
@@ -212,19 +270,20 @@ proc saveWithHints {path hints} {
     }
     regsub -all {\nstring MASKHINTS_[A-Z]+[^\n]*} $text {} text
     if {![regsub {\n<< properties >>\n} $text "\n<< properties >>\n[join $lines \n]\n" text]} {
-        error "no properties section in $path.mag"
+        error "no properties section in the saved layout"
     }
-
-    set handle [open $path.mag w]
-    puts -nonewline $handle $text
-    close $handle
+    return $text
 }
 
 # slice boundary and abstract properties
 proc finishSlice {} {
     box values 0 0 [um $frame::width] [um $frame::height]
     property FIXED_BBOX [box values]
-    property LEFclass CORE
-    property LEFsite unithd
+    property LEFclass BLOCK
     property LEFsymmetry "X Y"
+}
+
+proc saveSlice {cell} {
+    finishSlice
+    saveStamped $cell [list withHints [implantHints]]
 }

@@ -84,47 +84,6 @@ foreach file $files {
 }
 
 file delete -force $scratch
-file mkdir $scratch
-
-set passed {}
-set failed {}
-set broken {}
-
-foreach file $files {
-    set base [file tail $file]
-    set status 0
-    try {
-        set output [exec [info nameofexecutable] $file -verbose {pass skip} -tmpdir $scratch 2>@1]
-    } trap CHILDSTATUS {output options} {
-        set status [lindex [dict get $options -errorcode] 2]
-    } on error {output} {
-        set status 1
-    }
-    set seen 0
-    foreach line [split $output \n] {
-        if {[regexp {^\+\+\+\+ (\S+) PASSED} $line -> name]} {
-            lappend passed $name
-            incr seen
-        } elseif {[regexp {^==== (\S+) FAILED} $line -> name]} {
-            lappend failed $name
-            incr seen
-        } elseif {[regexp {^\+\+\+\+ (\S+) SKIPPED} $line -> name]} {
-            # a skipped case is a failure, never a silent pass
-            lappend failed $name
-            incr seen
-        }
-    }
-    set summary [regexp {Total\s+\d+\s+Passed\s+\d+\s+Skipped\s+\d+\s+Failed\s+\d+} $output]
-    if {!$summary || $seen == 0 || ($status != 0 && [llength $failed] == 0)} {
-        lappend broken $base
-        puts "---- $base did not finish:"
-        puts $output
-    } elseif {[regexp {==== \S+ FAILED} $output]} {
-        puts $output
-    }
-}
-
-file delete -force $scratch
 
 # tally
 set missed {}

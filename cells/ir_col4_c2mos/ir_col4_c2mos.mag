@@ -1,15 +1,15 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797757451
+timestamp 1766188800
 << checkpaint >>
-rect -1298 -1308 4978 3484
+rect -1260 -1260 4940 3436
 << metal1 >>
-rect 0 2128 3680 2224
+rect 0 2128 3680 2176
 rect 0 1584 3680 1680
 rect 0 1040 3680 1136
 rect 0 496 3680 592
-rect 0 -48 3680 48
+rect 0 0 3680 48
 << metal2 >>
 rect 112 1777 164 1997
 rect 112 1267 164 1487
@@ -24,22 +24,22 @@ rect 3516 785 3568 1005
 rect 3516 83 3568 303
 << metal3 >>
 rect 2654 0 2774 2176
-use ir_dffp_c2mos_1  bit0 ../ir_dffp_c2mos_1
-timestamp 1797757450
+use ir_dffp_c2mos_1  bit0
+timestamp 1766188800
 transform 1 0 0 0 1 0
-box -38 -48 3718 592
+box 0 0 3680 544
 use ir_dffp_c2mos_1  bit1
-timestamp 1797757450
+timestamp 1766188800
 transform 1 0 0 0 -1 1088
-box -38 -48 3718 592
+box 0 0 3680 544
 use ir_dffp_c2mos_1  bit2
-timestamp 1797757450
+timestamp 1766188800
 transform 1 0 0 0 1 1088
-box -38 -48 3718 592
+box 0 0 3680 544
 use ir_dffp_c2mos_1  bit3
-timestamp 1797757450
+timestamp 1766188800
 transform 1 0 0 0 -1 2176
-box -38 -48 3718 592
+box 0 0 3680 544
 << labels >>
 rlabel metal2 1228 0 1256 2176 0 CLK
 port 1 nsew clock input
@@ -57,11 +57,11 @@ rlabel metal2 1504 0 1532 2176 0 SLEEPB
 port 7 nsew signal input
 rlabel metal3 2654 0 2774 2176 0 KAPWR
 port 8 nsew power bidirectional
-rlabel metal1 0 -48 3680 48 0 VGND
+rlabel metal1 0 0 3680 48 0 VGND
 port 9 nsew ground bidirectional
 rlabel metal1 0 1040 3680 1136 0 VGND
 port 9 nsew ground bidirectional
-rlabel metal1 0 2128 3680 2224 0 VGND
+rlabel metal1 0 2128 3680 2176 0 VGND
 port 9 nsew ground bidirectional
 rlabel metal1 0 496 3680 592 0 VPWR
 port 10 nsew power bidirectional
@@ -78,4 +78,5 @@ port 14 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 3680 2176
 string LEFclass BLOCK
+string LEFsymmetry X Y
 << end >>

@@ -1,175 +1,157 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797757450
+timestamp 1766188800
 << checkpaint >>
-rect -1260 1842 4940 1852
-rect -1298 -999 4978 1842
-rect -1260 -1308 4940 -999
+rect -1260 -1260 4940 1804
 << nwell >>
-rect -38 261 3718 582
+rect 0 261 3680 544
 << nmos >>
-rect 399 54 429 138
-rect 583 54 613 138
-rect 767 54 797 138
-rect 951 54 981 138
-rect 1135 54 1165 138
-rect 1319 54 1349 138
-rect 1687 54 1717 138
-rect 1871 54 1901 138
-rect 2055 54 2085 138
-rect 2239 54 2269 138
-rect 2423 54 2453 138
+rect 445 47 475 131
+rect 537 47 567 131
+rect 639 47 669 131
+rect 794 47 824 131
+rect 896 47 926 131
+rect 1092 47 1122 131
+rect 1184 47 1214 131
+rect 1286 47 1316 131
+rect 1424 47 1454 131
+rect 1520 47 1550 131
+rect 1612 47 1642 131
 << pmos >>
-rect 399 354 429 494
-rect 583 354 613 494
-rect 767 354 797 494
-rect 951 354 981 494
-rect 1135 354 1165 494
-rect 1319 354 1349 494
-rect 1687 354 1717 494
-rect 1871 354 1901 494
-rect 2055 354 2085 494
-rect 2239 354 2269 494
-rect 2423 354 2453 494
+rect 445 356 475 496
+rect 537 356 567 496
+rect 639 356 669 496
+rect 794 356 824 496
+rect 896 356 926 496
+rect 1092 356 1122 496
+rect 1184 356 1214 496
+rect 1286 356 1316 496
+rect 1424 356 1454 496
+rect 1520 356 1550 496
+rect 1612 356 1642 496
 << ndiff >>
-rect 293 113 399 138
-rect 293 79 305 113
-rect 339 79 399 113
-rect 293 54 399 79
-rect 429 113 583 138
-rect 429 79 489 113
-rect 523 79 583 113
-rect 429 54 583 79
-rect 613 54 767 138
-rect 797 113 951 138
-rect 797 79 857 113
-rect 891 79 951 113
-rect 797 54 951 79
-rect 981 54 1135 138
-rect 1165 113 1319 138
-rect 1165 79 1225 113
-rect 1259 79 1319 113
-rect 1165 54 1319 79
-rect 1349 113 1455 138
-rect 1349 79 1409 113
-rect 1443 79 1455 113
-rect 1349 54 1455 79
-rect 1581 113 1687 138
-rect 1581 79 1593 113
-rect 1627 79 1687 113
-rect 1581 54 1687 79
-rect 1717 54 1871 138
-rect 1901 113 2055 138
-rect 1901 79 1961 113
-rect 1995 79 2055 113
-rect 1901 54 2055 79
-rect 2085 54 2239 138
-rect 2269 113 2423 138
-rect 2269 79 2329 113
-rect 2363 79 2423 113
-rect 2269 54 2423 79
-rect 2453 113 2559 138
-rect 2453 79 2513 113
-rect 2547 79 2559 113
-rect 2453 54 2559 79
+rect 389 106 445 131
+rect 389 72 397 106
+rect 431 72 445 106
+rect 389 47 445 72
+rect 475 106 537 131
+rect 475 72 489 106
+rect 523 72 537 106
+rect 475 47 537 72
+rect 567 47 639 131
+rect 669 106 794 131
+rect 669 72 706 106
+rect 740 72 794 106
+rect 669 47 794 72
+rect 824 47 896 131
+rect 926 106 982 131
+rect 926 72 940 106
+rect 974 72 982 106
+rect 926 47 982 72
+rect 1036 106 1092 131
+rect 1036 72 1044 106
+rect 1078 72 1092 106
+rect 1036 47 1092 72
+rect 1122 106 1184 131
+rect 1122 72 1136 106
+rect 1170 72 1184 106
+rect 1122 47 1184 72
+rect 1214 47 1286 131
+rect 1316 106 1424 131
+rect 1316 72 1353 106
+rect 1387 72 1424 106
+rect 1316 47 1424 72
+rect 1454 47 1520 131
+rect 1550 106 1612 131
+rect 1550 72 1564 106
+rect 1598 72 1612 106
+rect 1550 47 1612 72
+rect 1642 106 1698 131
+rect 1642 72 1656 106
+rect 1690 72 1698 106
+rect 1642 47 1698 72
 << pdiff >>
-rect 293 476 399 494
-rect 293 442 305 476
-rect 339 442 399 476
-rect 293 408 399 442
-rect 293 374 305 408
-rect 339 374 399 408
-rect 293 354 399 374
-rect 429 476 583 494
-rect 429 442 489 476
-rect 523 442 583 476
-rect 429 408 583 442
-rect 429 374 489 408
-rect 523 374 583 408
-rect 429 354 583 374
-rect 613 354 767 494
-rect 797 476 951 494
-rect 797 442 857 476
-rect 891 442 951 476
-rect 797 408 951 442
-rect 797 374 857 408
-rect 891 374 951 408
-rect 797 354 951 374
-rect 981 354 1135 494
-rect 1165 476 1319 494
-rect 1165 442 1225 476
-rect 1259 442 1319 476
-rect 1165 408 1319 442
-rect 1165 374 1225 408
-rect 1259 374 1319 408
-rect 1165 354 1319 374
-rect 1349 476 1455 494
-rect 1349 442 1409 476
-rect 1443 442 1455 476
-rect 1349 408 1455 442
-rect 1349 374 1409 408
-rect 1443 374 1455 408
-rect 1349 354 1455 374
-rect 1581 476 1687 494
-rect 1581 442 1593 476
-rect 1627 442 1687 476
-rect 1581 408 1687 442
-rect 1581 374 1593 408
-rect 1627 374 1687 408
-rect 1581 354 1687 374
-rect 1717 354 1871 494
-rect 1901 476 2055 494
-rect 1901 442 1961 476
-rect 1995 442 2055 476
-rect 1901 408 2055 442
-rect 1901 374 1961 408
-rect 1995 374 2055 408
-rect 1901 354 2055 374
-rect 2085 354 2239 494
-rect 2269 476 2423 494
-rect 2269 442 2329 476
-rect 2363 442 2423 476
-rect 2269 408 2423 442
-rect 2269 374 2329 408
-rect 2363 374 2423 408
-rect 2269 354 2423 374
-rect 2453 476 2559 494
-rect 2453 442 2513 476
-rect 2547 442 2559 476
-rect 2453 408 2559 442
-rect 2453 374 2513 408
-rect 2547 374 2559 408
-rect 2453 354 2559 374
+rect 389 484 445 496
+rect 389 450 397 484
+rect 431 450 445 484
+rect 389 402 445 450
+rect 389 368 397 402
+rect 431 368 445 402
+rect 389 356 445 368
+rect 475 484 537 496
+rect 475 450 489 484
+rect 523 450 537 484
+rect 475 356 537 450
+rect 567 356 639 496
+rect 669 484 794 496
+rect 669 450 706 484
+rect 740 450 794 484
+rect 669 402 794 450
+rect 669 368 706 402
+rect 740 368 794 402
+rect 669 356 794 368
+rect 824 356 896 496
+rect 926 484 982 496
+rect 926 450 940 484
+rect 974 450 982 484
+rect 926 356 982 450
+rect 1036 484 1092 496
+rect 1036 450 1044 484
+rect 1078 450 1092 484
+rect 1036 402 1092 450
+rect 1036 368 1044 402
+rect 1078 368 1092 402
+rect 1036 356 1092 368
+rect 1122 484 1184 496
+rect 1122 450 1136 484
+rect 1170 450 1184 484
+rect 1122 356 1184 450
+rect 1214 356 1286 496
+rect 1316 484 1424 496
+rect 1316 450 1353 484
+rect 1387 450 1424 484
+rect 1316 402 1424 450
+rect 1316 368 1353 402
+rect 1387 368 1424 402
+rect 1316 356 1424 368
+rect 1454 356 1520 496
+rect 1550 484 1612 496
+rect 1550 450 1564 484
+rect 1598 450 1612 484
+rect 1550 356 1612 450
+rect 1642 484 1698 496
+rect 1642 450 1656 484
+rect 1690 450 1698 484
+rect 1642 402 1698 450
+rect 1642 368 1656 402
+rect 1690 368 1698 402
+rect 1642 356 1698 368
 << ndiffc >>
-rect 305 79 339 113
-rect 489 79 523 113
-rect 857 79 891 113
-rect 1225 79 1259 113
-rect 1409 79 1443 113
-rect 1593 79 1627 113
-rect 1961 79 1995 113
-rect 2329 79 2363 113
-rect 2513 79 2547 113
+rect 397 72 431 106
+rect 489 72 523 106
+rect 706 72 740 106
+rect 940 72 974 106
+rect 1044 72 1078 106
+rect 1136 72 1170 106
+rect 1353 72 1387 106
+rect 1564 72 1598 106
+rect 1656 72 1690 106
 << pdiffc >>
-rect 305 442 339 476
-rect 305 374 339 408
-rect 489 442 523 476
-rect 489 374 523 408
-rect 857 442 891 476
-rect 857 374 891 408
-rect 1225 442 1259 476
-rect 1225 374 1259 408
-rect 1409 442 1443 476
-rect 1409 374 1443 408
-rect 1593 442 1627 476
-rect 1593 374 1627 408
-rect 1961 442 1995 476
-rect 1961 374 1995 408
-rect 2329 442 2363 476
-rect 2329 374 2363 408
-rect 2513 442 2547 476
-rect 2513 374 2547 408
+rect 397 450 431 484
+rect 397 368 431 402
+rect 489 450 523 484
+rect 706 450 740 484
+rect 706 368 740 402
+rect 940 450 974 484
+rect 1044 450 1078 484
+rect 1044 368 1078 402
+rect 1136 450 1170 484
+rect 1353 450 1387 484
+rect 1353 368 1387 402
+rect 1564 450 1598 484
+rect 1656 450 1690 484
+rect 1656 368 1690 402
 << psubdiff >>
 rect 2697 145 2731 169
 rect 2697 64 2731 111
@@ -183,405 +165,475 @@ rect 2697 111 2731 145
 rect 2697 422 2731 456
 rect 2697 329 2731 363
 << poly >>
-rect 399 494 429 520
-rect 583 494 613 520
-rect 767 494 797 520
-rect 951 494 981 520
-rect 1135 494 1165 520
-rect 1319 494 1349 520
-rect 1687 494 1717 520
-rect 1871 494 1901 520
-rect 2055 494 2085 520
-rect 2239 494 2269 520
-rect 2423 494 2453 520
-rect 399 220 429 354
-rect 583 316 613 354
-rect 767 316 797 354
-rect 951 316 981 354
-rect 1135 316 1165 354
-rect 565 306 631 316
-rect 565 272 581 306
-rect 615 272 631 306
-rect 565 262 631 272
-rect 749 306 815 316
-rect 749 272 765 306
-rect 799 272 815 306
-rect 749 262 815 272
-rect 933 306 999 316
-rect 933 272 949 306
-rect 983 272 999 306
-rect 933 262 999 272
-rect 1117 306 1183 316
-rect 1117 272 1133 306
-rect 1167 272 1183 306
-rect 1117 262 1183 272
-rect 381 210 447 220
-rect 381 176 397 210
-rect 431 176 447 210
-rect 381 166 447 176
-rect 399 138 429 166
-rect 583 138 613 262
-rect 749 210 815 220
-rect 749 176 765 210
-rect 799 176 815 210
-rect 749 166 815 176
-rect 933 210 999 220
-rect 933 176 949 210
-rect 983 176 999 210
-rect 933 166 999 176
-rect 767 138 797 166
-rect 951 138 981 166
-rect 1135 138 1165 262
-rect 1319 220 1349 354
-rect 1687 316 1717 354
-rect 1871 316 1901 354
-rect 2055 316 2085 354
-rect 1669 306 1735 316
-rect 1669 272 1685 306
-rect 1719 272 1735 306
-rect 1669 262 1735 272
-rect 1853 306 1919 316
-rect 1853 272 1869 306
-rect 1903 272 1919 306
-rect 1853 262 1919 272
-rect 2037 306 2103 316
-rect 2037 272 2053 306
-rect 2087 272 2103 306
-rect 2037 262 2103 272
-rect 1301 210 1367 220
-rect 1301 176 1317 210
-rect 1351 176 1367 210
-rect 1301 166 1367 176
-rect 1319 138 1349 166
-rect 1687 138 1717 262
-rect 2239 220 2269 354
-rect 2423 316 2453 354
-rect 2405 306 2471 316
-rect 2405 272 2421 306
-rect 2455 272 2471 306
-rect 2405 262 2471 272
-rect 1853 210 1919 220
-rect 1853 176 1869 210
-rect 1903 176 1919 210
-rect 1853 166 1919 176
-rect 2037 210 2103 220
-rect 2037 176 2053 210
-rect 2087 176 2103 210
-rect 2037 166 2103 176
-rect 2221 210 2287 220
-rect 2221 176 2237 210
-rect 2271 176 2287 210
-rect 2221 166 2287 176
-rect 1871 138 1901 166
-rect 2055 138 2085 166
-rect 2239 138 2269 166
-rect 2423 138 2453 262
-rect 399 28 429 54
-rect 583 28 613 54
-rect 767 28 797 54
-rect 951 28 981 54
-rect 1135 28 1165 54
-rect 1319 28 1349 54
-rect 1687 28 1717 54
-rect 1871 28 1901 54
-rect 2055 28 2085 54
-rect 2239 28 2269 54
-rect 2423 28 2453 54
+rect 445 496 475 523
+rect 537 496 567 523
+rect 639 496 669 523
+rect 794 496 824 523
+rect 896 496 926 523
+rect 1092 496 1122 523
+rect 1184 496 1214 523
+rect 1286 496 1316 523
+rect 1424 496 1454 523
+rect 1520 496 1550 523
+rect 1612 496 1642 523
+rect 445 221 475 356
+rect 537 325 567 356
+rect 525 309 579 325
+rect 639 319 669 356
+rect 794 319 824 356
+rect 525 275 535 309
+rect 569 275 579 309
+rect 525 259 579 275
+rect 621 309 687 319
+rect 621 275 637 309
+rect 671 275 687 309
+rect 621 265 687 275
+rect 776 309 842 319
+rect 896 313 926 356
+rect 776 275 792 309
+rect 826 275 842 309
+rect 776 265 842 275
+rect 884 297 938 313
+rect 884 263 894 297
+rect 928 263 938 297
+rect 433 205 487 221
+rect 433 171 443 205
+rect 477 171 487 205
+rect 433 155 487 171
+rect 445 131 475 155
+rect 537 131 567 259
+rect 884 247 938 263
+rect 627 205 681 221
+rect 627 171 637 205
+rect 671 171 681 205
+rect 627 155 681 171
+rect 782 205 836 221
+rect 782 171 792 205
+rect 826 171 836 205
+rect 782 155 836 171
+rect 639 131 669 155
+rect 794 131 824 155
+rect 896 131 926 247
+rect 1092 221 1122 356
+rect 1184 313 1214 356
+rect 1286 319 1316 356
+rect 1424 319 1454 356
+rect 1172 297 1226 313
+rect 1172 263 1182 297
+rect 1216 263 1226 297
+rect 1268 309 1334 319
+rect 1268 275 1284 309
+rect 1318 275 1334 309
+rect 1268 265 1334 275
+rect 1406 309 1472 319
+rect 1406 275 1422 309
+rect 1456 275 1472 309
+rect 1406 265 1472 275
+rect 1172 247 1226 263
+rect 1080 205 1134 221
+rect 1080 171 1090 205
+rect 1124 171 1134 205
+rect 1080 155 1134 171
+rect 1092 131 1122 155
+rect 1184 131 1214 247
+rect 1520 221 1550 356
+rect 1612 313 1642 356
+rect 1600 297 1654 313
+rect 1600 263 1610 297
+rect 1644 263 1654 297
+rect 1600 247 1654 263
+rect 1274 205 1328 221
+rect 1274 171 1284 205
+rect 1318 171 1328 205
+rect 1274 155 1328 171
+rect 1412 205 1466 221
+rect 1412 171 1422 205
+rect 1456 171 1466 205
+rect 1412 155 1466 171
+rect 1508 205 1562 221
+rect 1508 171 1518 205
+rect 1552 171 1562 205
+rect 1508 155 1562 171
+rect 1286 131 1316 155
+rect 1424 131 1454 155
+rect 1520 131 1550 155
+rect 1612 131 1642 247
+rect 445 21 475 47
+rect 537 21 567 47
+rect 639 21 669 47
+rect 794 21 824 47
+rect 896 21 926 47
+rect 1092 21 1122 47
+rect 1184 21 1214 47
+rect 1286 21 1316 47
+rect 1424 21 1454 47
+rect 1520 21 1550 47
+rect 1612 21 1642 47
 << polycont >>
-rect 581 272 615 306
-rect 765 272 799 306
-rect 949 272 983 306
-rect 1133 272 1167 306
-rect 397 176 431 210
-rect 765 176 799 210
-rect 949 176 983 210
-rect 1685 272 1719 306
-rect 1869 272 1903 306
-rect 2053 272 2087 306
-rect 1317 176 1351 210
-rect 2421 272 2455 306
-rect 1869 176 1903 210
-rect 2053 176 2087 210
-rect 2237 176 2271 210
+rect 535 275 569 309
+rect 637 275 671 309
+rect 792 275 826 309
+rect 894 263 928 297
+rect 443 171 477 205
+rect 637 171 671 205
+rect 792 171 826 205
+rect 1182 263 1216 297
+rect 1284 275 1318 309
+rect 1422 275 1456 309
+rect 1090 171 1124 205
+rect 1610 263 1644 297
+rect 1284 171 1318 205
+rect 1422 171 1456 205
+rect 1518 171 1552 205
 << locali >>
-rect 0 527 489 561
-rect 523 527 1225 561
-rect 1259 527 1593 561
-rect 1627 527 2329 561
-rect 2363 527 3680 561
-rect 305 476 339 492
-rect 305 408 339 442
-rect 489 476 523 527
-rect 857 476 891 492
-rect 489 408 523 442
-rect 489 358 523 374
-rect 305 113 339 346
-rect 765 306 799 420
-rect 857 408 891 442
-rect 1225 476 1259 527
-rect 1225 408 1259 442
-rect 565 272 581 306
-rect 615 272 631 306
-rect 749 272 765 306
-rect 799 272 815 306
-rect 381 176 397 210
-rect 431 176 447 210
-rect 749 176 765 210
-rect 799 176 815 210
-rect 397 136 431 176
-rect 857 136 891 374
-rect 1225 358 1259 374
-rect 1409 476 1443 492
-rect 1409 408 1443 442
-rect 1133 306 1167 346
-rect 1409 306 1443 374
-rect 1593 476 1627 527
-rect 1593 408 1627 442
-rect 1961 476 1995 492
-rect 2329 476 2363 527
-rect 1961 408 1995 442
-rect 1593 358 1627 374
-rect 1685 306 1719 346
-rect 933 272 949 306
-rect 983 272 999 306
-rect 1117 272 1133 306
-rect 1167 272 1183 306
-rect 1669 272 1685 306
-rect 1719 272 1735 306
-rect 1853 272 1869 306
-rect 1903 272 1919 306
-rect 1409 210 1443 272
-rect 933 176 949 210
-rect 983 176 999 210
-rect 1301 176 1317 210
-rect 1351 176 1367 210
-rect 1853 176 1869 210
-rect 1903 176 1919 210
-rect 489 113 523 129
-rect 305 63 339 79
-rect 489 17 523 79
-rect 949 136 983 176
-rect 1317 136 1351 176
-rect 1225 113 1259 129
-rect 857 63 891 79
-rect 1409 113 1443 176
-rect 1869 136 1903 176
-rect 1225 17 1259 79
-rect 1409 63 1443 79
-rect 1593 113 1627 129
-rect 1961 113 1995 346
-rect 2053 306 2087 420
-rect 2329 408 2363 442
-rect 2513 476 2547 492
-rect 2513 408 2547 442
-rect 2329 358 2363 374
-rect 2421 306 2455 346
-rect 2037 272 2053 306
-rect 2087 272 2103 306
-rect 2405 272 2421 306
-rect 2455 272 2471 306
-rect 2513 210 2547 374
+rect 375 484 431 500
+rect 375 450 397 484
+rect 375 402 431 450
+rect 489 484 523 491
+rect 489 434 523 450
+rect 706 484 740 500
+rect 375 368 397 402
+rect 375 352 431 368
+rect 375 283 409 352
+rect 535 309 569 327
+rect 535 259 569 275
+rect 637 309 671 405
+rect 637 259 671 275
+rect 706 402 740 450
+rect 940 484 974 491
+rect 940 434 974 450
+rect 1022 484 1078 500
+rect 1022 450 1044 484
+rect 375 122 409 249
+rect 443 205 477 221
+rect 443 155 477 171
+rect 637 205 671 221
+rect 637 127 671 171
+rect 375 106 431 122
+rect 375 72 397 106
+rect 375 56 431 72
+rect 489 106 523 122
+rect 706 205 740 368
+rect 1022 402 1078 450
+rect 1136 484 1170 491
+rect 1136 434 1170 450
+rect 1353 484 1387 500
+rect 1022 368 1044 402
+rect 1022 361 1078 368
+rect 1353 402 1387 450
+rect 1564 484 1598 491
+rect 792 309 826 327
+rect 1056 352 1078 361
+rect 792 259 826 275
+rect 894 297 928 313
+rect 894 247 928 249
+rect 706 106 740 171
+rect 792 205 826 221
+rect 792 155 826 171
+rect 1022 127 1056 327
+rect 1182 297 1216 313
+rect 1284 309 1318 327
+rect 1284 259 1318 275
+rect 1353 283 1387 368
+rect 1182 247 1216 249
+rect 1564 434 1598 450
+rect 1656 484 1712 500
+rect 1690 450 1712 484
+rect 1422 309 1456 405
+rect 1656 402 1712 450
+rect 1690 368 1712 402
+rect 1656 352 1712 368
+rect 1422 259 1456 275
+rect 1610 297 1644 313
+rect 1090 205 1124 221
+rect 1090 155 1124 171
+rect 1284 205 1318 221
+rect 1284 155 1318 171
+rect 489 53 523 72
+rect 706 56 740 72
+rect 940 106 974 122
+rect 940 53 974 72
+rect 1056 106 1078 122
+rect 1022 72 1044 93
+rect 1022 56 1078 72
+rect 1136 106 1170 122
+rect 1136 53 1170 72
+rect 1353 106 1387 249
+rect 1610 247 1644 249
+rect 1422 205 1456 221
+rect 1422 127 1456 171
+rect 1518 205 1552 221
+rect 1518 155 1552 171
+rect 1678 205 1712 352
 rect 2697 456 2731 472
 rect 2697 363 2731 422
 rect 2697 313 2731 329
-rect 2037 176 2053 210
-rect 2087 176 2103 210
-rect 2221 176 2237 210
-rect 2271 176 2287 210
-rect 1593 17 1627 79
-rect 1961 63 1995 79
-rect 2329 113 2363 129
-rect 2329 17 2363 79
-rect 2513 113 2547 176
-rect 2513 63 2547 79
+rect 1678 122 1712 171
+rect 1564 106 1598 122
+rect 1353 56 1387 72
+rect 1564 53 1598 72
+rect 1656 106 1712 122
+rect 1690 72 1712 106
+rect 1656 56 1712 72
 rect 2697 145 2731 162
-rect 2697 17 2731 111
-rect 0 -17 489 17
-rect 523 -17 1225 17
-rect 1259 -17 1593 17
-rect 1627 -17 2329 17
-rect 2363 -17 2697 17
-rect 2731 -17 3680 17
+rect 2697 53 2731 111
 << viali >>
-rect 489 527 523 561
-rect 1225 527 1259 561
-rect 1593 527 1627 561
-rect 2329 527 2363 561
-rect 305 374 339 380
-rect 305 346 339 374
-rect 765 420 799 454
-rect 581 272 615 306
-rect 765 176 799 210
-rect 397 102 431 136
-rect 1133 346 1167 380
-rect 1685 346 1719 380
-rect 1961 374 1995 380
-rect 1961 346 1995 374
-rect 949 272 983 306
-rect 1409 272 1443 306
-rect 1869 272 1903 306
-rect 1409 176 1443 210
-rect 857 113 891 136
-rect 857 102 891 113
-rect 949 102 983 136
-rect 1317 102 1351 136
-rect 1869 102 1903 136
-rect 2053 420 2087 454
-rect 2421 346 2455 380
-rect 2697 422 2731 456
-rect 2053 176 2087 210
-rect 2237 176 2271 210
-rect 2513 176 2547 210
-rect 489 -17 523 17
-rect 1225 -17 1259 17
-rect 1593 -17 1627 17
-rect 2329 -17 2363 17
-rect 2697 -17 2731 17
+rect 489 491 523 525
+rect 637 405 671 439
+rect 375 249 409 283
+rect 535 327 569 361
+rect 940 491 974 525
+rect 443 171 477 205
+rect 637 93 671 127
+rect 1136 491 1170 525
+rect 1564 491 1598 525
+rect 792 327 826 361
+rect 1022 327 1056 361
+rect 894 263 928 283
+rect 894 249 928 263
+rect 706 171 740 205
+rect 792 171 826 205
+rect 1284 327 1318 361
+rect 1182 263 1216 283
+rect 1182 249 1216 263
+rect 1353 249 1387 283
+rect 1422 405 1456 439
+rect 1610 263 1644 283
+rect 1090 171 1124 205
+rect 1284 171 1318 205
+rect 489 19 523 53
+rect 1022 106 1056 127
+rect 1022 93 1044 106
+rect 1044 93 1056 106
+rect 940 19 974 53
+rect 1610 249 1644 263
+rect 1518 171 1552 205
+rect 2697 329 2731 363
+rect 1678 171 1712 205
+rect 1422 93 1456 127
+rect 1136 19 1170 53
+rect 1564 19 1598 53
+rect 2697 19 2731 53
 << metal1 >>
-rect 0 561 3680 592
-rect 0 527 489 561
-rect 523 527 1225 561
-rect 1259 527 1593 561
-rect 1627 527 2329 561
-rect 2363 527 3680 561
-rect 0 496 3680 527
-rect 753 454 811 460
-rect 1210 454 1216 463
-rect 753 420 765 454
-rect 799 420 1216 454
-rect 753 414 811 420
-rect 1210 411 1216 420
-rect 1268 454 1274 463
-rect 2041 454 2099 460
-rect 1268 420 2053 454
-rect 2087 420 2099 454
-rect 1268 411 1274 420
-rect 2041 414 2099 420
-rect 2682 413 2688 465
-rect 2740 413 2746 465
-rect 293 380 351 386
-rect 1121 380 1179 386
-rect 1673 380 1731 386
-rect 293 346 305 380
-rect 339 346 1133 380
-rect 1167 346 1685 380
-rect 1719 346 1731 380
-rect 293 340 351 346
-rect 1121 340 1179 346
-rect 1673 340 1731 346
-rect 1949 380 2007 386
-rect 2409 380 2467 386
-rect 1949 346 1961 380
-rect 1995 346 2421 380
-rect 2455 346 2467 380
-rect 1949 340 2007 346
-rect 2409 340 2467 346
-rect 106 263 112 315
-rect 164 306 170 315
-rect 569 306 627 312
-rect 164 272 581 306
-rect 615 272 627 306
-rect 164 263 170 272
-rect 569 266 627 272
-rect 937 306 995 312
-rect 1397 306 1455 312
-rect 1857 306 1915 312
-rect 937 272 949 306
-rect 983 272 1409 306
-rect 1443 272 1869 306
-rect 1903 272 1915 306
-rect 937 266 995 272
-rect 1397 266 1455 272
-rect 1857 266 1915 272
-rect 753 210 811 216
-rect 1397 210 1455 216
-rect 2041 210 2099 216
-rect 753 176 765 210
-rect 799 176 1409 210
-rect 1443 176 2053 210
-rect 2087 176 2099 210
-rect 753 170 811 176
-rect 1397 170 1455 176
-rect 2041 170 2099 176
-rect 2225 210 2283 216
-rect 2501 210 2559 216
-rect 3510 210 3516 219
-rect 2225 176 2237 210
-rect 2271 176 2513 210
-rect 2547 176 3516 210
-rect 2225 170 2283 176
-rect 2501 170 2559 176
-rect 3510 167 3516 176
-rect 3568 167 3574 219
-rect 385 136 443 142
-rect 845 136 903 142
-rect 385 102 397 136
-rect 431 102 857 136
-rect 891 102 903 136
-rect 385 96 443 102
-rect 845 96 903 102
-rect 937 136 995 142
-rect 1210 136 1216 145
-rect 937 102 949 136
-rect 983 102 1216 136
-rect 937 96 995 102
-rect 1210 93 1216 102
-rect 1268 136 1274 145
-rect 1305 136 1363 142
-rect 1857 136 1915 142
-rect 1268 102 1317 136
-rect 1351 102 1869 136
-rect 1903 102 1915 136
-rect 1268 93 1274 102
-rect 1305 96 1363 102
-rect 1857 96 1915 102
-rect 0 17 3680 48
-rect 0 -17 489 17
-rect 523 -17 1225 17
-rect 1259 -17 1593 17
-rect 1627 -17 2329 17
-rect 2363 -17 2697 17
-rect 2731 -17 3680 17
-rect 0 -48 3680 -17
+rect 0 525 3680 544
+rect 0 496 489 525
+rect 477 491 489 496
+rect 523 496 940 525
+rect 523 491 535 496
+rect 477 485 535 491
+rect 928 491 940 496
+rect 974 496 1136 525
+rect 974 491 986 496
+rect 928 485 986 491
+rect 1124 491 1136 496
+rect 1170 496 1564 525
+rect 1170 491 1182 496
+rect 1124 485 1182 491
+rect 1552 491 1564 496
+rect 1598 496 3680 525
+rect 1598 491 1610 496
+rect 1552 485 1610 491
+rect 625 439 683 445
+rect 625 405 637 439
+rect 671 436 683 439
+rect 1210 436 1216 448
+rect 671 408 1216 436
+rect 671 405 683 408
+rect 625 399 683 405
+rect 1210 396 1216 408
+rect 1268 436 1274 448
+rect 1410 439 1468 445
+rect 1410 436 1422 439
+rect 1268 408 1422 436
+rect 1268 396 1274 408
+rect 1410 405 1422 408
+rect 1456 405 1468 439
+rect 1410 399 1468 405
+rect 106 318 112 370
+rect 164 358 170 370
+rect 523 361 581 367
+rect 523 358 535 361
+rect 164 330 535 358
+rect 164 318 170 330
+rect 523 327 535 330
+rect 569 327 581 361
+rect 523 321 581 327
+rect 780 361 838 367
+rect 780 327 792 361
+rect 826 358 838 361
+rect 1010 361 1068 367
+rect 1010 358 1022 361
+rect 826 330 1022 358
+rect 826 327 838 330
+rect 780 321 838 327
+rect 1010 327 1022 330
+rect 1056 358 1068 361
+rect 1272 361 1330 367
+rect 1272 358 1284 361
+rect 1056 330 1284 358
+rect 1056 327 1068 330
+rect 1010 321 1068 327
+rect 1272 327 1284 330
+rect 1318 327 1330 361
+rect 1272 321 1330 327
+rect 2682 320 2688 372
+rect 2740 320 2746 372
+rect 363 283 421 289
+rect 363 249 375 283
+rect 409 280 421 283
+rect 882 283 940 289
+rect 882 280 894 283
+rect 409 252 894 280
+rect 409 249 421 252
+rect 363 243 421 249
+rect 882 249 894 252
+rect 928 280 940 283
+rect 1170 283 1228 289
+rect 1170 280 1182 283
+rect 928 252 1182 280
+rect 928 249 940 252
+rect 882 243 940 249
+rect 1170 249 1182 252
+rect 1216 249 1228 283
+rect 1170 243 1228 249
+rect 1341 283 1399 289
+rect 1341 249 1353 283
+rect 1387 280 1399 283
+rect 1598 283 1656 289
+rect 1598 280 1610 283
+rect 1387 252 1610 280
+rect 1387 249 1399 252
+rect 1341 243 1399 249
+rect 1598 249 1610 252
+rect 1644 249 1656 283
+rect 1598 243 1656 249
+rect 431 205 489 211
+rect 431 171 443 205
+rect 477 202 489 205
+rect 694 205 752 211
+rect 694 202 706 205
+rect 477 174 706 202
+rect 477 171 489 174
+rect 431 165 489 171
+rect 694 171 706 174
+rect 740 171 752 205
+rect 694 165 752 171
+rect 780 205 838 211
+rect 780 171 792 205
+rect 826 202 838 205
+rect 1078 205 1136 211
+rect 1078 202 1090 205
+rect 826 174 1090 202
+rect 826 171 838 174
+rect 780 165 838 171
+rect 1078 171 1090 174
+rect 1124 202 1136 205
+rect 1210 202 1216 214
+rect 1124 174 1216 202
+rect 1124 171 1136 174
+rect 1078 165 1136 171
+rect 1210 162 1216 174
+rect 1268 211 1274 214
+rect 1268 205 1330 211
+rect 1268 171 1284 205
+rect 1318 171 1330 205
+rect 1268 165 1330 171
+rect 1506 205 1564 211
+rect 1506 171 1518 205
+rect 1552 202 1564 205
+rect 1666 205 1724 211
+rect 1666 202 1678 205
+rect 1552 174 1678 202
+rect 1552 171 1564 174
+rect 1506 165 1564 171
+rect 1666 171 1678 174
+rect 1712 202 1724 205
+rect 3510 202 3516 214
+rect 1712 174 3516 202
+rect 1712 171 1724 174
+rect 1666 165 1724 171
+rect 1268 162 1274 165
+rect 3510 162 3516 174
+rect 3568 162 3574 214
+rect 625 127 683 133
+rect 625 93 637 127
+rect 671 124 683 127
+rect 1010 127 1068 133
+rect 1010 124 1022 127
+rect 671 96 1022 124
+rect 671 93 683 96
+rect 625 87 683 93
+rect 1010 93 1022 96
+rect 1056 124 1068 127
+rect 1410 127 1468 133
+rect 1410 124 1422 127
+rect 1056 96 1422 124
+rect 1056 93 1068 96
+rect 1010 87 1068 93
+rect 1410 93 1422 96
+rect 1456 93 1468 127
+rect 1410 87 1468 93
+rect 477 53 535 59
+rect 477 48 489 53
+rect 0 19 489 48
+rect 523 48 535 53
+rect 928 53 986 59
+rect 928 48 940 53
+rect 523 19 940 48
+rect 974 48 986 53
+rect 1124 53 1182 59
+rect 1124 48 1136 53
+rect 974 19 1136 48
+rect 1170 48 1182 53
+rect 1552 53 1610 59
+rect 1552 48 1564 53
+rect 1170 19 1564 48
+rect 1598 48 1610 53
+rect 2685 53 2743 59
+rect 2685 48 2697 53
+rect 1598 19 2697 48
+rect 2731 48 2743 53
+rect 2731 19 3680 48
+rect 0 0 3680 19
 << via1 >>
-rect 1216 411 1268 463
-rect 2688 456 2740 465
-rect 2688 422 2697 456
-rect 2697 422 2731 456
-rect 2731 422 2740 456
-rect 2688 413 2740 422
-rect 112 263 164 315
-rect 3516 167 3568 219
-rect 1216 93 1268 145
+rect 1216 396 1268 448
+rect 112 318 164 370
+rect 2688 363 2740 372
+rect 2688 329 2697 363
+rect 2697 329 2731 363
+rect 2731 329 2740 363
+rect 2688 320 2740 329
+rect 1216 162 1268 214
+rect 3516 162 3568 214
 << metal2 >>
-rect 1228 469 1256 544
-rect 1216 463 1268 469
-rect 1216 405 1268 411
-rect 112 315 164 399
-rect 112 179 164 263
-rect 1228 151 1256 405
-rect 1216 145 1268 151
-rect 1216 87 1268 93
-rect 1228 0 1256 87
+rect 1228 454 1256 544
+rect 1216 448 1268 454
+rect 112 370 164 399
+rect 1216 390 1268 396
+rect 112 179 164 318
+rect 1228 220 1256 390
+rect 1216 214 1268 220
+rect 1216 156 1268 162
+rect 1228 0 1256 156
 rect 1412 0 1440 544
 rect 1504 0 1532 544
-rect 2678 467 2750 484
-rect 2678 411 2686 467
-rect 2742 411 2750 467
-rect 2678 394 2750 411
-rect 3516 219 3568 303
-rect 3516 83 3568 167
+rect 2678 374 2750 391
+rect 2678 318 2686 374
+rect 2742 318 2750 374
+rect 2678 301 2750 318
+rect 3516 214 3568 303
+rect 3516 83 3568 162
 << via2 >>
-rect 2686 465 2742 467
-rect 2686 413 2688 465
-rect 2688 413 2740 465
-rect 2740 413 2742 465
-rect 2686 411 2742 413
+rect 2686 372 2742 374
+rect 2686 320 2688 372
+rect 2688 320 2740 372
+rect 2740 320 2742 372
+rect 2686 318 2742 320
 << metal3 >>
-rect 2654 467 2774 544
-rect 2654 411 2686 467
-rect 2742 411 2774 467
-rect 2654 0 2774 411
+rect 2654 374 2774 544
+rect 2654 318 2686 374
+rect 2742 318 2774 374
+rect 2654 0 2774 318
 << labels >>
 rlabel metal2 1228 0 1256 544 0 CLK
 port 1 nsew clock input
@@ -593,17 +645,16 @@ rlabel metal2 1504 0 1532 544 0 SLEEPB
 port 4 nsew signal input
 rlabel metal3 2654 0 2774 544 0 KAPWR
 port 5 nsew power bidirectional
-rlabel metal1 0 -48 3680 48 0 VGND
+rlabel metal1 0 0 3680 48 0 VGND
 port 6 nsew ground bidirectional
-rlabel metal1 0 496 3680 592 0 VPWR
+rlabel metal1 0 496 3680 544 0 VPWR
 port 7 nsew power bidirectional
 rlabel metal2 3516 83 3568 303 0 Q
 port 8 nsew signal output
 << properties >>
-string MASKHINTS_NSDM 0 -38 2668 203 2760 -38 3680 203 2668 -38 2760 38 2668 279 2760 506
-string MASKHINTS_PSDM 0 271 2668 582 2760 271 3680 582 2668 38 2760 195 2668 506 2760 582
+string MASKHINTS_NSDM 0 0 2668 203 2760 0 3680 203 2668 279 2760 544
+string MASKHINTS_PSDM 0 271 2668 544 2760 271 3680 544 2668 0 2760 195
 string FIXED_BBOX 0 0 3680 544
-string LEFclass CORE
-string LEFsite unithd
+string LEFclass BLOCK
 string LEFsymmetry X Y
 << end >>

@@ -1,0 +1,2 @@
+<< metal2 >>
+rect 0 0 10 10

@@ -11,14 +11,17 @@ benches.
 ## 1. Cells
 
 The cells below exist now. The rest of the first release is listed in
-signoff/pending.
+signoff/pending. Every cell is a column cell with LEF CLASS BLOCK, never a row
+cell, and the 4-bit column is the macro that a block places.
 
 | Cell | Function | Size (um) | State |
 | --- | --- | --- | --- |
 | ir_dffp_c2mos_1 | Static C2MOS master-slave flip-flop without sleep, the baseline | 18.40 x 2.72 | drawn, drawn checks pass |
 | ir_col4_c2mos | 4-bit column of the baseline slice | 18.40 x 10.88 | drawn, drawn checks pass |
+| ir_col4x2_c2mos | Two baseline columns side by side, the second mirrored, for the checks of the shared edge | 36.80 x 10.88 | drawn, drawn checks pass |
 
-The slice frame (rails, tracks, taps, wells and pins) is given in doc/frame.rst.
+The slice frame (rails, tracks, taps, wells, pins and the supply via column)
+and the baseline's layout are given in Slice frame (doc/frame.rst).
 
 ## 2. Set-up
 
@@ -26,13 +29,13 @@ Two commands set up a fresh machine. Run them from the repository's root.
 
 | Command | What it does |
 | --- | --- |
-| `make all` | Builds every view (LEF and GDS from the layouts) and runs the whole sign-off |
+| `make all` | Draws every layout and builds every view from it (LEF and GDS), then runs the whole sign-off |
 | `make test` | Runs the project's tests and prints `tests: N passed, N failed` |
 
 CI runs `.ci/run`, which checks the tools, installs the Debian packages it
-lacks, runs `make test`, builds the views, runs `signoff run
-signoff/retention.toml` whole, prints signoff/pending and stage times, and ends
-with a line `N passed, N failed`.
+lacks, runs `make test`, draws every layout and builds the views, runs
+`signoff run signoff/retention.toml` whole, prints signoff/pending and stage
+times, and ends with a line `N passed, N failed`.
 
 ## 3. Tools
 
@@ -63,12 +66,15 @@ Generated files are committed with their generators.
 
 | File | Generator | Command |
 | --- | --- | --- |
-| cells/CELL/CELL.mag | magic/CELL.tcl, shapes placed by hand in microns | `make mag` |
-| lef/CELL.lef | magic/write_view.tcl from the .mag | `make update-views` |
+| cells/CELL/CELL.mag | magic/CELL.tcl, shapes placed by hand in microns | `make update-mag` |
+| lef/CELL.lef | magic/write_view.tcl from the fresh drawing | `make update-views` |
 | doc/leakage_probe.csv, doc/leakage_probe.rst | benches/leakage_probe.tcl over ngspice | `make probe` |
 
-`make lef` writes fresh abstracts to build/lef only, and signoff's rebuilt check
-compares them with the committed ones.
+`make mag` draws every layout into build/mag, with a fixed timestamp, and
+`make lef` writes fresh abstracts into build/lef. signoff reads the drawings
+in build/mag, and its rebuilt check compares the committed .mag and LEF files
+with them byte for byte. `make update-mag` and `make update-views` copy fresh
+drawings and abstracts over the committed files, and CI never runs them.
 
 ## 6. Layout of the repository
 
@@ -77,7 +83,7 @@ The folders hold the items below.
 | Path | Contents |
 | --- | --- |
 | cells/CELL/ | Layout (.mag) and hand-written schematic (.cdl) |
-| magic/ | Drawing scripts and the batch scripts that write GDS and LEF |
+| magic/ | Drawing scripts, the batch scripts that write GDS and LEF, and the frame's keep-out check |
 | benches/ | ngspice decks and their runners |
 | char/ | ngspice run helpers, later the characteriser |
 | lef/, lib/ | Committed LEF and Liberty views |
