@@ -359,7 +359,7 @@ sky130_fd_sc_hd__dfxtp_1`, on 2026-12-20.
      - 18.25
      - 10.14
    * - ir_dffp_c2mos_1 at 0.46 um pitch
-     - the commit that adds this section
+     - commit 90aca65
      - 14.61
      - 5.18
    * - sky130_fd_sc_hd__dfxtp_1

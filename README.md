@@ -95,15 +95,15 @@ The folders hold the items below.
 ## 7. CI time
 
 The stage times below were measured on 2 cores with `taskset -c 0,1 .ci/run`
-on a clean clone of commit 1602a0d, with an empty HOME, on 2026-12-20. The
+on a clean clone of commit 90aca65, with an empty HOME, on 2026-12-20. The
 budget for the whole of CI is 60 minutes on 2 cores.
 
 | Stage | Wall time |
 | --- | --- |
-| tests (`make test`) | 1 s |
-| views (`make views`) | 2 s |
-| signoff (`signoff run signoff/retention.toml`) | 12 s |
-| Whole of `.ci/run` | 15 s |
+| tests (`make test`) | under 1 s |
+| views (`make views`, drawing included) | 5 s |
+| signoff (`signoff run signoff/retention.toml`) | 9 s |
+| Whole of `.ci/run` | 14 s |
 
-The device probe (`make probe`) is not part of CI. It took 16 s with its
-default pool of 2 ngspice processes.
+The device probe (`make probe`) is not part of CI. On the same clone and cores
+it took 19 s with its default pool of 2 ngspice processes.
