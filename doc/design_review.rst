@@ -46,10 +46,10 @@ Design review of the plan. That review worked by reading, with hand
 calculations and small ngspice runs on rough netlists without layout
 parasitics, so its figures show direction and size, not final values. The
 plan and the specification were then read a second time, which gave the cases
-S1 to S6. After the frame and the baseline had landed, the plan's routed block,
-its retention benches and the work items that follow were reviewed once more,
-by reading against the frozen frame and the probe results, which gave DR11 to
-DR16.
+S1 to S6. The findings DR11 to DR16 of the same document came after the frame
+and the baseline had landed, from a reading of the plan's routed block, its
+retention benches and the work items that follow against the frozen frame and
+the probe results.
 
 A test or run is marked existing when it is in the repository.
 The existing items are the device off-current probe (bench leakage_probe,
