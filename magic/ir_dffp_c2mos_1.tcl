@@ -46,6 +46,7 @@ drawTaps
 # 0.51 beside a cut gate, whose high pad is wide, and a cut gate keeps 0.345
 # from a node whose li column runs between the rows.
 
+# first node of island A, which puts the CLK track between h2 and h3
 set a 2.07
 foreach {name offset} {
     N0 0      g1 0.23   N1 0.46   g2 0.69   g3 1.20   N3 1.545  g4 1.975
