@@ -13,10 +13,7 @@ namespace eval frame {
 }
 
 proc drawColumn {column slice} {
-    addpath [drawingFolder]
-    cellname create $column
-    load $column
-    snap internal
+    startCell $column
 
     set h $frame::height
     set top [expr {$frame::bits * $h}]
@@ -34,20 +31,13 @@ proc drawColumn {column slice} {
 
     labelColumns {{} 0} $frame::width
 
-    box values 0 0 [um $frame::width] [um $top]
-    property FIXED_BBOX [box values]
-    property LEFclass BLOCK
-    property LEFsymmetry "X Y"
-    saveStamped $column
+    finishBlock $column $frame::width $top
 }
 
 # Two columns side by side, the second mirrored about the y axis, so that
 # their rails, wells and implants meet on the shared edge.
 proc drawPair {pair column} {
-    addpath [drawingFolder]
-    cellname create $pair
-    load $pair
-    snap internal
+    startCell $pair
 
     set w $frame::width
     set top [expr {$frame::bits * $frame::height}]
@@ -61,11 +51,7 @@ proc drawPair {pair column} {
 
     labelColumns {{[0]} 0 {[1]} 1} [expr {2 * $w}]
 
-    box values 0 0 [um [expr {2 * $w}]] [um $top]
-    property FIXED_BBOX [box values]
-    property LEFclass BLOCK
-    property LEFsymmetry "X Y"
-    saveStamped $pair
+    finishBlock $pair [expr {2 * $w}] $top
 }
 
 # -----------------------------------------------------------------------------

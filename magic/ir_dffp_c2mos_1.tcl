@@ -29,9 +29,7 @@ namespace eval frame {
 }
 
 set cell ir_dffp_c2mos_1
-cellname create $cell
-load $cell
-snap internal
+startCell $cell
 
 drawFrame
 drawTaps

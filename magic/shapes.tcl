@@ -43,6 +43,9 @@ namespace eval frame {
     # every drawing is saved with this stamp, so that a fresh drawing equals
     # the committed file byte for byte
     variable stamp         1766188800
+
+    # fresh drawings
+    variable drawings [file normalize [file join [file dirname [info script]] .. build mag]]
 }
 
 # -----------------------------------------------------------------------------
@@ -230,11 +233,18 @@ proc implantHints {} {
 # Saving
 # -----------------------------------------------------------------------------
 
-# folder of the fresh drawings
+# folder of the fresh drawings, made on first use
 proc drawingFolder {} {
-    set folder [file normalize [file join [file dirname [info script]] .. build mag]]
-    file mkdir $folder
-    return $folder
+    file mkdir $frame::drawings
+    return $frame::drawings
+}
+
+# new edit cell, with the fresh drawings on the search path for its subcells
+proc startCell {cell} {
+    addpath [drawingFolder]
+    cellname create $cell
+    load $cell
+    snap internal
 }
 
 # Saves the edit cell with the fixed stamp, then rewrites the saved file with
@@ -275,15 +285,15 @@ proc withHints {hints text} {
     return $text
 }
 
-# slice boundary and abstract properties
-proc finishSlice {} {
-    box values 0 0 [um $frame::width] [um $frame::height]
+# boundary and abstract properties of a slice, column or pair, then save
+proc finishBlock {cell width height {filter {}}} {
+    box values 0 0 [um $width] [um $height]
     property FIXED_BBOX [box values]
     property LEFclass BLOCK
     property LEFsymmetry "X Y"
+    saveStamped $cell $filter
 }
 
 proc saveSlice {cell} {
-    finishSlice
-    saveStamped $cell [list withHints [implantHints]]
+    finishBlock $cell $frame::width $frame::height [list withHints [implantHints]]
 }
