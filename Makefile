@@ -7,15 +7,25 @@ COLUMNS  := ir_col4_c2mos
 ARRAYS   := ir_col4x2_c2mos
 CELLS    := $(SLICES) $(COLUMNS) $(ARRAYS)
 
+# characterised cells, the kit cells of the datasheet bench, and the corners
+# of the locked limits file
+CHARCELLS := ir_dffp_c2mos_1
+KITCELLS  := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__nand2_1
+LIBRARY   := iron_retain
+LIBS      := $(LIBRARY)__tt_027C_1v80.lib $(LIBRARY)__ss_125C_1v62.lib
+TYPICAL   := lib/$(LIBRARY)__tt_027C_1v80.lib
+JOBS      ?= 2
+
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG   := signoff/retention.toml
 
-.PHONY: all views mag lef gds update-mag update-views probe signoff test clean
+.PHONY: all views mag lef gds extract lib verilog update-mag update-views \
+        update-lib probe datasheet signoff test clean
 
-all: views signoff
+all: views lib signoff
 
-views: mag lef gds
+views: mag lef gds verilog
 
 # -----------------------------------------------------------------------------
 # Layouts, drawn into build/mag by the scripts under magic/
@@ -51,6 +61,34 @@ build/gds/%.gds: build/mag/%.mag magic/write_view.tcl
 	test -s $@
 
 # -----------------------------------------------------------------------------
+# Extraction, characterisation and models
+# -----------------------------------------------------------------------------
+
+extract: $(CHARCELLS:%=build/extracted/%.spice) $(KITCELLS:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/mag/%.mag
+	signoff extract $(CONFIG) $*
+	test -s $@
+
+$(KITCELLS:%=build/extracted/%.spice):
+	signoff extract $(CONFIG) $(basename $(notdir $@))
+	test -s $@
+
+lib: $(LIBS:%=build/lib/%)
+
+$(LIBS:%=build/lib/%) &: $(CHARCELLS:%=build/extracted/%.spice) char/*.tcl \
+        char/templates/*.sp signoff/retention.limits.toml
+	tclsh char/char.tcl -jobs $(JOBS) $(CHARCELLS)
+
+# The specify blocks come from the committed typical Liberty, so the models
+# follow the library that is signed off.
+verilog: $(CHARCELLS:%=build/verilog/%.v)
+
+build/verilog/%.v: char/models/%.v $(TYPICAL) char/specify.tcl char/liberty_reader.tcl
+	mkdir -p build/verilog
+	tclsh char/specify.tcl $(TYPICAL) $* $< $@
+
+# -----------------------------------------------------------------------------
 # Committed copies
 # -----------------------------------------------------------------------------
 
@@ -65,6 +103,14 @@ update-mag: mag
 update-views: update-mag lef
 	cp $(CELLS:%=build/lef/%.lef) lef/
 
+# Liberty first, then the models written from it
+update-lib: lib
+	cp $(LIBS:%=build/lib/%) lib/
+	$(MAKE) verilog
+	for cell in $(CHARCELLS); do \
+	  cp build/verilog/$$cell.v cells/$$cell/$$cell.v || exit 1; \
+	done
+
 # -----------------------------------------------------------------------------
 # Benches and studies
 # -----------------------------------------------------------------------------
@@ -72,11 +118,14 @@ update-views: update-mag lef
 probe:
 	tclsh benches/leakage_probe.tcl
 
+datasheet: extract
+	tclsh benches/datasheet.tcl -jobs $(JOBS)
+
 # -----------------------------------------------------------------------------
 # Sign-off and tests
 # -----------------------------------------------------------------------------
 
-signoff: views
+signoff: views lib
 	signoff run $(CONFIG)
 
 test:

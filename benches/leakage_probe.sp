@@ -17,7 +17,7 @@ iron-retain leakage probe
 vdd   vdd   0   1.8
 
 * -----------------------------------------------------------------------------
-* Devices, W 0.42 um, contacted ends 0.29 um long
+* Devices, W 0.42 um unless named, contacted ends 0.29 um long
 * -----------------------------------------------------------------------------
 * PD and PS count the gate edge, as the models expect (permod 1).
 
@@ -44,6 +44,13 @@ x3b   m3    0   s3   0     sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.0441 a
 vd4   d4    0   0
 vs4   s4    0   1.8
 x4    d4    vdd s4   vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* pfet_01v8, W 0.70, L 0.15
+* The kit bins pfet_01v8 in width, and 0.70 um falls in another bin than
+* 0.42 um. Its current is measured here because scaling by W does not hold.
+vd13  d13   0   0
+vs13  s13   0   1.8
+x13   d13   vdd s13  vdd   sky130_fd_pr__pfet_01v8     w=0.70 l=0.15 ad=0.203  as=0.203  pd=1.98 ps=1.98
 
 * pfet_01v8_hvt, L 0.15
 vd5   d5    0   0
@@ -121,6 +128,8 @@ foreach celsius @TEMPERATURES@
   let is_nfet_01v8_stack2_l0p15_t{$celsius}                   =  i(vs3)
   let id_pfet_01v8_l0p15_t{$celsius}                          =  i(vd4)
   let is_pfet_01v8_l0p15_t{$celsius}                          = -i(vs4)
+  let id_pfet_01v8_w0p70_l0p15_t{$celsius}                    =  i(vd13)
+  let is_pfet_01v8_w0p70_l0p15_t{$celsius}                    = -i(vs13)
   let id_pfet_01v8_hvt_l0p15_t{$celsius}                      =  i(vd5)
   let is_pfet_01v8_hvt_l0p15_t{$celsius}                      = -i(vs5)
   let id_pfet_01v8_hvt_l0p35_t{$celsius}                      =  i(vd6)
@@ -142,6 +151,7 @@ foreach celsius @TEMPERATURES@
   print id_nfet_01v8_l0p50_t{$celsius} is_nfet_01v8_l0p50_t{$celsius}
   print id_nfet_01v8_stack2_l0p15_t{$celsius} is_nfet_01v8_stack2_l0p15_t{$celsius}
   print id_pfet_01v8_l0p15_t{$celsius} is_pfet_01v8_l0p15_t{$celsius}
+  print id_pfet_01v8_w0p70_l0p15_t{$celsius} is_pfet_01v8_w0p70_l0p15_t{$celsius}
   print id_pfet_01v8_hvt_l0p15_t{$celsius} is_pfet_01v8_hvt_l0p15_t{$celsius}
   print id_pfet_01v8_hvt_l0p35_t{$celsius} is_pfet_01v8_hvt_l0p35_t{$celsius}
   print id_pfet_01v8_hvt_l0p35_least_contacted_t{$celsius} is_pfet_01v8_hvt_l0p35_least_contacted_t{$celsius}

@@ -30,6 +30,9 @@ namespace eval probe {
         pfet_01v8_l0p15
             {pfet_01v8, L 0.15 um}
             x4
+        pfet_01v8_w0p70_l0p15
+            {pfet_01v8, W 0.70 um, L 0.15 um}
+            x13
         pfet_01v8_hvt_l0p15
             {pfet_01v8_hvt, L 0.15 um}
             x5
@@ -791,6 +794,7 @@ proc probe::rst {run results check geometry} {
     # geometry as written in the deck
     set contacted [dict get $geometry x1]
     set inner [dict get $geometry x3a]
+    set wide [dict get $geometry [lindex [describe pfet_01v8_w0p70_l0p15] 1]]
     set width [dict get $contacted w]
     set endLength [format %.2f [expr {[dict get $contacted ad] / $width}]]
     set innerLength [format %.2f [expr {2.0 * [dict get $inner as] / $width}]]
@@ -814,9 +818,11 @@ proc probe::rst {run results check geometry} {
         Each device is biased off with the gate and body at the source and
         $bias V between drain and source. The nfet drain is at $bias V with gate, source and body
         at 0 V, and the pfet drain is at 0 V with gate, source and body at
-        $bias V. Every device is $width um wide. Unless a least drain is named,
-        its contacted ends are $endLength um long, so AD = AS = [dict get $contacted ad] um² and
-        PD = PS = [dict get $contacted pd] um. The inner node of the series pair
+        $bias V. Every device is $width um wide where no width is given.
+        Unless a least drain is named, its contacted ends are $endLength um long, so
+        AD = AS = [dict get $contacted ad] um² and PD = PS = [dict get $contacted pd] um
+        at $width um, and AD = AS = [dict get $wide ad] um² and
+        PD = PS = [dict get $wide pd] um at [dict get $wide w] um. The inner node of the series pair
         is an uncontacted diffusion $innerLength um long shared by both gates.
         Each device takes half of it, so AS of the upper and AD of the lower
         device are [dict get $inner as] um² with a perimeter of
@@ -825,6 +831,10 @@ proc probe::rst {run results check geometry} {
         and GIDL. It comes from an ngspice operating point on the sky130A
         combined model library with gmin set to 1e-18 S. Corners are named by
         their section in that library. [skew_note $results]"]
+
+    lappend lines "" {*}[wrap "
+        The kit's pfet_01v8 model changes parameter bin with width, so a
+        current at $width um does not scale to [dict get $wide w] um."]
 
     lappend lines "" {*}[wrap "
         Devices named with a least drain have the smallest drain that the kit's

@@ -147,7 +147,7 @@ proc ngspice::Drain {program job pipe file} {
 proc ngspice::problems {text} {
     set found {}
     foreach line [split $text \n] {
-        if {[regexp -nocase {\merror\M|no convergence|could not find|aborted|timestep too small} $line]} {
+        if {[regexp -nocase {\merror\M|no convergence|could not find|aborted|timestep too small|failed} $line]} {
             lappend found [string trim $line]
         }
     }

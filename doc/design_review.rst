@@ -153,10 +153,13 @@ from the review of the first landing.
        of the buffer is charged to each bit, and the leakage bench is checked
        against a hand sum of probe off-currents, not the kit's Liberty (the
        plan, sections 8.2, 8.3 and 11).
-     - Existing: leakage_probe, which supplies the off-currents for the hand
-       sum. Planned: break-even tests with a non-positive denominator in both
-       orders, and the leakage bench against the hand sum for one state of
-       the baseline.
+     - Existing: leakage_probe, which supplies the off-currents, and the
+       baseline's Liberty leakage of state !CLK&!D&!Q at tt against a hand
+       sum of them, which agree within 0.1% (Leakage hand sum, section 4).
+       The datasheet bench run of 2026-12-20T12:04Z gives dfxtp_1 a mean
+       leakage of 152 pW (94 pA) at ss_hot, about four times the figure
+       above (Datasheet bench, section 2). Planned: break-even tests with a non-positive denominator in both
+       orders.
    * - DR7
      - One ngspice process spends 4.5 to 6.8 s loading the kit's models. With
        one process per measurement, about 714 processes take about 36 minutes
@@ -167,8 +170,11 @@ from the review of the first landing.
        loop, and constraint tables stay small. The width sweep and the
        multi-corner margin study are committed studies whose code CI tests
        (the plan, sections 8.2 and 8.4).
-     - Existing: the CI stage-time table under ``taskset -c 0,1``. Planned:
-       stage times at every later cell, against the plan, section 11.
+     - Existing: the CI stage-time table under ``taskset -c 0,1``, and a
+       characteriser that runs seven processes for each cell and corner. The
+       baseline at both corners took 111 s on 2 cores (Characterisation,
+       section 6). Planned: stage times at every later cell, against the
+       plan, section 11.
    * - DR8
      - With one common slice width the header-gated slice has the area of the
        sleep-embedded one, so separate goals of 2.5 and 2 times dfxtp_1 hold

@@ -1,0 +1,108 @@
+* -----------------------------------------------------------------------------
+* delay.sp   clock-to-Q table with the clock, data and output energies
+* -----------------------------------------------------------------------------
+
+vclk  clk  0  pwl(0 0 1n 0)
+vd    d    0  pwl(0 0 1n 0)
+xdut  @DUT@
+@LOAD@
+
+* Each run clocks in 0, then 1 (Q rises), holds 1 over a full clock cycle,
+* and clocks in 0 again (Q falls). D moves with CLK low, half a phase before
+* the next rising edge, so every event has a window of its own.
+.control
+set num_threads=1
+set rndseed=1
+set numdgt=7
+let supply = @VDD@
+let half = 0.5 * supply
+let low = 0.2 * supply
+let high = 0.8 * supply
+
+set i = 0
+foreach slew @SLEWS@
+  let ramp = $slew / 0.6
+  let phase = @PHASE@ + 2 * ramp
+  let c1 = 0.5n
+  let c2 = c1 + phase
+  let d1 = c1 + 1.5 * phase
+  let c3 = c1 + 2 * phase
+  let c4 = c1 + 3 * phase
+  let c5 = c1 + 4 * phase
+  let c6 = c1 + 5 * phase
+  let d2 = c1 + 5.5 * phase
+  let c7 = c1 + 6 * phase
+  let stop = c1 + 7 * phase
+  let last = stop - 1p
+  let c1e = c1 + ramp
+  let c2e = c2 + ramp
+  let c3e = c3 + ramp
+  let c4e = c4 + ramp
+  let c5e = c5 + ramp
+  let c6e = c6 + ramp
+  let c7e = c7 + ramp
+  let d1e = d1 + ramp
+  let d2e = d2 + ramp
+  alter @vclk[pwl] = [ 0 0 $&c1 0 $&c1e $&supply $&c2 $&supply $&c2e 0 $&c3 0 $&c3e $&supply $&c4 $&supply $&c4e 0 $&c5 0 $&c5e $&supply $&c6 $&supply $&c6e 0 $&c7 0 $&c7e $&supply ]
+  alter @vd[pwl] = [ 0 0 $&d1 0 $&d1e $&supply $&d2 $&supply $&d2e 0 ]
+
+  set j = 0
+  foreach load @LOADS@
+@ALTER_LOAD@
+    tran @STEP@ $&stop
+
+    meas tran rise_delay trig v(clk) val=$&half rise=1 td=$&c3 targ v(q) val=$&half rise=1 td=$&c3
+    meas tran rise_slew trig v(q) val=$&low rise=1 td=$&c3 targ v(q) val=$&high rise=1 td=$&c3
+    meas tran fall_delay trig v(clk) val=$&half rise=1 td=$&c7 targ v(q) val=$&half fall=1 td=$&c7
+    meas tran fall_slew trig v(q) val=$&high fall=1 td=$&c7 targ v(q) val=$&low fall=1 td=$&c7
+
+    * Q at the end of every window, to show that each event had settled
+    meas tran settle_zero find v(q) at=$&c2
+    meas tran settle_rise find v(q) at=$&c4
+    meas tran settle_hold find v(q) at=$&c6
+    meas tran settle_fall find v(q) at=$&last
+
+    let power = -supply * i(vvdd)
+    meas tran energy_d_rise integ power from=$&d1 to=$&c3
+    meas tran energy_q_rise integ power from=$&c3 to=$&c4
+    meas tran energy_clk_fall integ power from=$&c4 to=$&c5
+    meas tran energy_clk_rise integ power from=$&c5 to=$&c6
+    meas tran energy_d_fall integ power from=$&d2 to=$&c7
+    meas tran energy_q_fall integ power from=$&c7 to=$&stop
+
+    let cell_rise_{$i}_{$j} = rise_delay
+    let rise_transition_{$i}_{$j} = rise_slew
+    let cell_fall_{$i}_{$j} = fall_delay
+    let fall_transition_{$i}_{$j} = fall_slew
+    let settle_zero_{$i}_{$j} = settle_zero
+    let settle_rise_{$i}_{$j} = settle_rise
+    let settle_hold_{$i}_{$j} = settle_hold
+    let settle_fall_{$i}_{$j} = settle_fall
+    let energy_d_rise_{$i}_{$j} = energy_d_rise
+    let energy_q_rise_{$i}_{$j} = energy_q_rise
+    let energy_clk_fall_{$i}_{$j} = energy_clk_fall
+    let energy_clk_rise_{$i}_{$j} = energy_clk_rise
+    let energy_d_fall_{$i}_{$j} = energy_d_fall
+    let energy_q_fall_{$i}_{$j} = energy_q_fall
+    let window_d_rise_{$i}_{$j} = c3 - d1
+    let window_q_rise_{$i}_{$j} = c4 - c3
+    let window_clk_fall_{$i}_{$j} = c5 - c4
+    let window_clk_rise_{$i}_{$j} = c6 - c5
+    let window_d_fall_{$i}_{$j} = c7 - d2
+    let window_q_fall_{$i}_{$j} = stop - c7
+    print cell_rise_{$i}_{$j} rise_transition_{$i}_{$j} cell_fall_{$i}_{$j} fall_transition_{$i}_{$j}
+    print settle_zero_{$i}_{$j} settle_rise_{$i}_{$j} settle_hold_{$i}_{$j} settle_fall_{$i}_{$j}
+    print energy_d_rise_{$i}_{$j} energy_q_rise_{$i}_{$j} energy_clk_fall_{$i}_{$j}
+    print energy_clk_rise_{$i}_{$j} energy_d_fall_{$i}_{$j} energy_q_fall_{$i}_{$j}
+    print window_d_rise_{$i}_{$j} window_q_rise_{$i}_{$j} window_clk_fall_{$i}_{$j}
+    print window_clk_rise_{$i}_{$j} window_d_fall_{$i}_{$j} window_q_fall_{$i}_{$j}
+
+    let next = $j + 1
+    set j = "$&next"
+  end
+  let next = $i + 1
+  set i = "$&next"
+end
+.endc
+
+.end

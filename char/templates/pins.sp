@@ -1,0 +1,63 @@
+* -----------------------------------------------------------------------------
+* pins.sp   input capacitance as charge over swing
+* -----------------------------------------------------------------------------
+
+vclk  clk  0  pwl(0 0 1n 0)
+vd    d    0  pwl(0 0 1n 0)
+xdut  @DUT@
+
+* Every edge has a window of one phase to itself. D is moved with the clock
+* low and again with it high, and CLK with D equal to the stored value. Held
+* inputs leave their level and return after the clock and data edges.
+.control
+set num_threads=1
+set rndseed=1
+set numdgt=7
+let supply = @VDD@
+let ramp = @SLEW@ / 0.6
+let phase = @PHASE@ + ramp
+let c1 = 0.5n
+let c2 = c1 + phase
+let d1 = c2 + phase
+let d2 = d1 + phase
+let c3 = d2 + phase
+let d3 = c3 + phase
+let d4 = d3 + phase
+let c4 = d4 + phase
+let held = c4 + phase
+let stop = held + @HELD_PHASES@ * phase
+let c1e = c1 + ramp
+let c2e = c2 + ramp
+let c3e = c3 + ramp
+let c4e = c4 + ramp
+let d1e = d1 + ramp
+let d2e = d2 + ramp
+let d3e = d3 + ramp
+let d4e = d4 + ramp
+alter @vclk[pwl] = [ 0 0 $&c1 0 $&c1e $&supply $&c2 $&supply $&c2e 0 $&c3 0 $&c3e $&supply $&c4 $&supply $&c4e 0 ]
+alter @vd[pwl] = [ 0 0 $&d1 0 $&d1e $&supply $&d2 $&supply $&d2e 0 $&d3 0 $&d3e $&supply $&d4 $&supply $&d4e 0 ]
+@HELD_EDGES@
+tran @STEP@ $&stop
+
+meas tran m_charge_d_rise_clk_low integ i(vd) from=$&d1 to=$&d2
+meas tran m_charge_d_fall_clk_low integ i(vd) from=$&d2 to=$&c3
+meas tran m_charge_clk_rise integ i(vclk) from=$&c3 to=$&d3
+meas tran m_charge_d_rise_clk_high integ i(vd) from=$&d3 to=$&d4
+meas tran m_charge_d_fall_clk_high integ i(vd) from=$&d4 to=$&c4
+meas tran m_charge_clk_fall integ i(vclk) from=$&c4 to=$&held
+@HELD_MEASURES@
+meas tran m_q_low find v(q) at=$&held
+let charge_d_rise_clk_low = m_charge_d_rise_clk_low
+let charge_d_fall_clk_low = m_charge_d_fall_clk_low
+let charge_clk_rise = m_charge_clk_rise
+let charge_d_rise_clk_high = m_charge_d_rise_clk_high
+let charge_d_fall_clk_high = m_charge_d_fall_clk_high
+let charge_clk_fall = m_charge_clk_fall
+let q_low = m_q_low
+print charge_d_rise_clk_low charge_d_fall_clk_low charge_clk_rise
+print charge_d_rise_clk_high charge_d_fall_clk_high charge_clk_fall
+@HELD_PRINTS@
+print q_low
+.endc
+
+.end

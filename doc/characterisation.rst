@@ -1,0 +1,172 @@
+.. ===========================================================================
+.. characterisation.rst   Liberty and Verilog views of the slices
+.. ===========================================================================
+
+================
+Characterisation
+================
+
+---------
+1. Method
+---------
+
+Every Liberty figure is simulated with ngspice 45 on the netlist that
+``signoff extract signoff/retention.toml CELL`` writes from the drawn layout,
+with the kit's combined device models (``libs.tech/combined``) in the section
+of the corner's process. ``make lib`` runs ``tclsh char/char.tcl`` on every
+characterised cell, and it writes one library per corner into build/lib. The
+committed copies under lib/ are written by ``make update-lib``, which also
+writes the Verilog models from them.
+
+The characteriser writes each deck from a template in char/templates and runs
+it in a folder of its own under build/char/CELL/CORNER/, with one ngspice
+thread and a fixed random seed. One ngspice process spends about 6 s loading
+the models, so each process runs a whole table, or every bisection of one
+constraint table, in a ``.control`` loop. The processes share the cores
+through a pool whose size is a count (``make lib JOBS=N``, 2 by default).
+Each cell takes seven processes at each corner.
+
+The corners are read from the locked limits file and are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Library
+   * - tt
+     - tt
+     - 1.80 V
+     - 27 C
+     - iron_retain__tt_027C_1v80
+   * - ss_hot
+     - ss
+     - 1.62 V
+     - 125 C
+     - iron_retain__ss_125C_1v62
+
+--------------
+2. Definitions
+--------------
+
+Inputs are straight ramps, so a transition of T between 20% and 80% is a
+ramp of T / 0.6 from rail to rail. Delays are taken between the 50% points,
+and transitions between 20% and 80%. Supply energy and leakage count every
+power pin of the cell (VPWR and KAPWR) and never the input sources. The
+figures are defined below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Figure
+     - Definition
+   * - Clock-to-Q
+     - CLK rising to Q, rising and falling, over CLK transitions of 0.01,
+       0.04, 0.12, 0.4 and 1.2 ns and loads of 0.5, 2, 6, 15 and 40 fF. D
+       moves with CLK low, half a clock phase before the edge. Each event has
+       a window of its own, and Q must lie within 10% of its rail at the end
+       of every window.
+   * - Setup, hold
+     - The least offset between the 50% points of D and CLK at which Q takes
+       the right value and its clock-to-Q stays within 1.1 times the settled
+       value, for D rising and falling, at CLK and D transitions of 0.05 and
+       0.5 ns, with 2 fF on Q. The settled value is taken at the far end of a
+       search bracket of 1.5 ns on either side of the clock, where the cell
+       must work, and the near end must fail. The bracket is halved to 1 ps
+       within 14 iterations.
+   * - Pin capacitance
+     - Charge taken from the input's source over a 0.1 ns edge, divided by
+       VDD. D is taken with CLK low and with CLK high, and the greater is
+       published. CLK is moved with D equal to the stored value.
+   * - Leakage
+     - Power drawn from the supplies at an operating point, one value for
+       each of the eight states of CLK, D and the stored value, with gmin set
+       to 1e-18 S. Every state is a copy of the cell on its own supply, held
+       in its state by nodesets on the latch nodes, and its Q must lie at the
+       stored level. cell_leakage_power is the mean of the eight states.
+   * - Internal energy
+     - Supply energy of an event's window less the mean leakage over the
+       window. The CLK groups hold a clock edge that does not move Q, the D
+       groups a D edge with CLK low. The Q group holds a clock edge that
+       moves Q, less the energy of the clock edge alone and, for a rising Q,
+       less the load's C times VDD squared.
+
+------------------------------------
+3. Checks that stop the build
+------------------------------------
+
+A characterisation either writes a complete library or stops with a message
+that names the run and its log. It stops on any of the conditions below.
+
+* ngspice exits with an error, or cannot be started.
+* The log holds an error, a failed measure, a time step too small, or no
+  convergence.
+* An analysis ran at a temperature other than the corner's, or none ran.
+* A value is missing, printed twice, or not a number.
+* A bisection does not bracket, or its bracket is still wider than 1 ps after
+  14 iterations.
+* Q had not settled at the end of a window, a leakage state was not kept, or
+  a leakage or a charge has the wrong sign.
+* A table does not match its indices.
+
+-------------------
+4. Verilog models
+-------------------
+
+The function of each model is written by hand in char/models/CELL.v. The
+script ``tclsh char/specify.tcl`` fills in its specify block from the
+committed typical library and writes cells/CELL/CELL.v, which marks itself as
+generated. The clock-to-Q delays are the table entries nearest a 0.1 ns
+transition and a 5 fF load, and each setup and hold limit is the greatest
+entry of its table.
+
+-------------------------
+5. Baseline at a glance
+-------------------------
+
+The figures of ir_dffp_c2mos_1 below are read from the committed libraries,
+which ``make lib`` wrote on 2026-12-20 with ngspice-45. Clock-to-Q is
+interpolated at a 0.12 ns CLK transition and 6 fF, and setup and hold are the
+entries at 0.05 ns on both pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - tt
+     - ss_hot
+   * - Clock-to-Q, Q rising
+     - 190 ps
+     - 273 ps
+   * - Clock-to-Q, Q falling
+     - 290 ps
+     - 430 ps
+   * - Setup, D rising and falling
+     - 148 ps, 174 ps
+     - 247 ps, 231 ps
+   * - Hold, D rising and falling
+     - -40 ps, -152 ps
+     - -74 ps, -196 ps
+   * - Capacitance of D and CLK
+     - 2.20 fF, 7.79 fF
+     - 2.19 fF, 7.80 fF
+   * - Mean leakage
+     - 0.658 nW
+     - 13.4 nW
+
+The baseline's pull-ups are pfet_01v8 devices. In state !CLK&!D&!Q at tt the
+two that are off carry all but 0.04% of the leakage (Leakage hand sum,
+section 3).
+
+-----------
+6. Run time
+-----------
+
+On 2 cores (``taskset -c 0,1 make lib``), the characterisation of
+ir_dffp_c2mos_1 at both corners took 111 s on 2026-12-20. The budget is 15
+minutes on 2 cores for every cell of the first release at both corners.

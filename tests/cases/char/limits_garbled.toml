@@ -1,0 +1,5 @@
+[[corner]]
+name    = "tt"
+process = "tt"
+vdd     1.80
+temp    = 27

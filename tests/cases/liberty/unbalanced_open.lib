@@ -1,0 +1,5 @@
+library (case_open) {
+    time_unit : "1ns" ;
+    cell (case_dff) {
+        area : 50.048 ;
+}

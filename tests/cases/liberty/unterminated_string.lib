@@ -1,0 +1,7 @@
+library (case_string) {
+    cell (case_dff) {
+        pin (Q) {
+            function : "IQ ;
+        }
+    }
+}

@@ -16,12 +16,17 @@ cell, and the 4-bit column is the macro that a block places.
 
 | Cell | Function | Size (um) | State |
 | --- | --- | --- | --- |
-| ir_dffp_c2mos_1 | Static C2MOS master-slave flip-flop without sleep, the baseline | 18.40 x 2.72 | drawn, drawn checks pass |
+| ir_dffp_c2mos_1 | Static C2MOS master-slave flip-flop without sleep, the baseline | 18.40 x 2.72 | drawn, Liberty at tt and ss_hot, Verilog model; drawn and models checks pass |
 | ir_col4_c2mos | 4-bit column of the baseline slice | 18.40 x 10.88 | drawn, drawn checks pass |
 | ir_col4x2_c2mos | Two baseline columns side by side, the second mirrored, for the checks of the shared edge | 36.80 x 10.88 | drawn, drawn checks pass |
 
 The slice frame (rails, tracks, taps, wells, pins and the supply via column)
-and the baseline's layout are given in Slice frame (doc/frame.rst).
+and the baseline's layout are given in Slice frame (doc/frame.rst). The
+baseline's Liberty is described in Characterisation (doc/characterisation.rst),
+and its datasheet figures beside sky130_fd_sc_hd__dfxtp_1 in Datasheet bench
+(doc/datasheet_bench.rst). At tt on that bench its clock-to-Q is 256 ps against
+328 ps for dfxtp_1, and its mean leakage is 0.66 nW against 0.015 nW, from the
+run of 2026-12-20T12:04Z.
 
 ## 2. Set-up
 
@@ -29,13 +34,15 @@ Two commands set up a fresh machine. Run them from the repository's root.
 
 | Command | What it does |
 | --- | --- |
-| `make all` | Draws every layout and builds every view from it (LEF and GDS), then runs the whole sign-off |
+| `make all` | Draws every layout, builds every view from it (LEF, GDS and Verilog), characterises the slices into Liberty at both corners, then runs the whole sign-off |
 | `make test` | Runs the project's tests and prints `tests: N passed, N failed` |
 
 CI runs `.ci/run`, which checks the tools, installs the Debian packages it
-lacks, runs `make test`, draws every layout and builds the views, runs
-`signoff run signoff/retention.toml` whole, prints signoff/pending and stage
-times, and ends with a line `N passed, N failed`.
+lacks, runs `make test`, draws every layout and builds the views,
+characterises the slices (`make lib`), runs `signoff run
+signoff/retention.toml` whole, prints signoff/pending and stage times, and
+ends with a line `N passed, N failed`. `make lib JOBS=N` sets the number of
+ngspice processes that run at once (2 by default).
 
 ## 3. Tools
 
@@ -47,7 +54,8 @@ except where noted.
 | `signoff` | The project's sign-off (`signoff help`) |
 | Magic 8.3 | Layout, GDS and LEF writing, extraction |
 | Netgen, KLayout | Used by signoff for LVS and DRC |
-| ngspice 45 | Benches and characterisation |
+| OpenSTA, Yosys | Used by signoff to read the Liberty files |
+| ngspice 45 | Benches and characterisation, on the netlists of `signoff extract` |
 | tclsh 8.6 with tcltest | Scripts and tests (Debian package tcl, installed by CI if missing) |
 | GNU make | Build (Debian package make, installed by CI if missing) |
 | sky130A under `$PDK_ROOT` | The process kit |
@@ -68,13 +76,20 @@ Generated files are committed with their generators.
 | --- | --- | --- |
 | cells/CELL/CELL.mag | magic/CELL.tcl, shapes placed by hand in microns | `make update-mag` |
 | lef/CELL.lef | magic/write_view.tcl from the fresh drawing | `make update-views` |
+| lib/iron_retain__tt_027C_1v80.lib, lib/iron_retain__ss_125C_1v62.lib | char/char.tcl over ngspice | `make update-lib` |
+| cells/CELL/CELL.v | char/specify.tcl, from the hand model char/models/CELL.v and the committed tt Liberty | `make update-lib` |
 | doc/leakage_probe.csv, doc/leakage_probe.rst | benches/leakage_probe.tcl over ngspice | `make probe` |
+| doc/datasheet_bench.csv, doc/datasheet_bench.rst | benches/datasheet.tcl over ngspice | `make datasheet` |
 
 `make mag` draws every layout into build/mag, with a fixed timestamp, and
 `make lef` writes fresh abstracts into build/lef. signoff reads the drawings
 in build/mag, and its rebuilt check compares the committed .mag and LEF files
-with them byte for byte. `make update-mag` and `make update-views` copy fresh
-drawings and abstracts over the committed files, and CI never runs them.
+with them byte for byte. `make lib` writes fresh libraries into build/lib,
+which the rebuilt check compares with lib/ within 1% or 0.5 ps, and `make
+verilog` writes the models into build/verilog from the committed tt Liberty,
+which must equal cells/CELL/CELL.v. `make update-mag`, `make update-views`
+and `make update-lib` copy fresh files over the committed ones, and CI never
+runs them.
 
 ## 6. Layout of the repository
 
@@ -82,12 +97,12 @@ The folders hold the items below.
 
 | Path | Contents |
 | --- | --- |
-| cells/CELL/ | Layout (.mag) and hand-written schematic (.cdl) |
+| cells/CELL/ | Layout (.mag), hand-written schematic (.cdl) and Verilog model (.v) |
 | magic/ | Drawing scripts, the batch scripts that write GDS and LEF, and the frame's keep-out check |
 | benches/ | ngspice decks and their runners |
-| char/ | ngspice run helpers, later the characteriser |
+| char/ | Characteriser, deck templates, Liberty writer and reader, specify writer, hand-written model functions (char/models) |
 | lef/, lib/ | Committed LEF and Liberty views |
-| doc/ | Frame, design review and bench results |
+| doc/ | Frame, characterisation, design review and bench results |
 | signoff/ | retention.toml, the locked limits file, pending |
 | tests/ | tcltest files, cases/, fixtures/, faults/ |
 | .ci/run | CI entry |
