@@ -168,5 +168,7 @@ section 3).
 -----------
 
 On 2 cores (``taskset -c 0,1 make lib``), the characterisation of
-ir_dffp_c2mos_1 at both corners took 111 s on 2026-12-20. The budget is 15
-minutes on 2 cores for every cell of the first release at both corners.
+ir_dffp_c2mos_1 at both corners took 111 s on 2026-12-20, and the char stage
+of CI, which extracts the netlist first, took 113 s on a clean clone of commit
+c5bc73b. The budget is 15 minutes on 2 cores for every cell of the first
+release at both corners.

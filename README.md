@@ -110,15 +110,19 @@ The folders hold the items below.
 ## 7. CI time
 
 The stage times below were measured on 2 cores with `taskset -c 0,1 .ci/run`
-on a clean clone of commit 90aca65, with an empty HOME, on 2026-12-20. The
-budget for the whole of CI is 60 minutes on 2 cores.
+on a clean clone of commit c5bc73b, with an empty HOME, on 2026-12-20. The
+budget for the whole of CI is 60 minutes on 2 cores, and 15 minutes of it is
+the characterisation of every cell of the first release at both corners.
 
 | Stage | Wall time |
 | --- | --- |
-| tests (`make test`) | under 1 s |
-| views (`make views`, drawing included) | 5 s |
-| signoff (`signoff run signoff/retention.toml`) | 9 s |
-| Whole of `.ci/run` | 14 s |
+| tests (`make test`) | 5 s |
+| views (`make views`, drawing and Verilog included) | 5 s |
+| char (`make lib`, extraction included, ir_dffp_c2mos_1 at both corners) | 113 s |
+| signoff (`signoff run signoff/retention.toml`) | 18 s |
+| Whole of `.ci/run` | 141 s |
 
-The device probe (`make probe`) is not part of CI. On the same clone and cores
-it took 19 s with its default pool of 2 ngspice processes.
+The device probe (`make probe`) and the datasheet bench (`make datasheet`) are
+not part of CI. On commit 90aca65 and 2 cores the probe took 19 s with its
+default pool of 2 ngspice processes. The datasheet bench run of
+2026-12-20T12:04Z took 53 s with `JOBS=4` on the 8-core host.
