@@ -56,9 +56,8 @@ namespace eval datasheet {
 # =============================================================================
 
 proc datasheet::netlists {name} {
-    variable work
     variable load_cell
-    return [list [char::netlist $work $name] [char::netlist $work $load_cell]]
+    return [list [char::netlist $name] [char::netlist $load_cell]]
 }
 
 proc datasheet::jobs {name corner_name corner plan} {

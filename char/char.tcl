@@ -34,7 +34,7 @@ namespace eval char {
 # Jobs
 # =============================================================================
 
-proc char::netlist {work cell} {
+proc char::netlist {cell} {
     set path [file join build extracted $cell.spice]
     if {![file readable $path]} {
         error "no extracted netlist for $cell at $path (run signoff extract first)"
@@ -90,16 +90,20 @@ proc char::ordered {jobs} {
 # printed a problem, or that ran at another temperature stops the build.
 proc char::run {jobs size corners {program {}}} {
     set outcome [ngspice::pool $jobs $size $program]
+    foreach job $jobs {
+        set name [dict get $job name]
+        if {[dict exists $outcome $name] && [dict get $outcome $name] != 0} {
+            error "$name failed with exit status [dict get $outcome $name],\
+                see [file join [dict get $job folder] $ngspice::log]"
+        }
+    }
+
     set logs [dict create]
     foreach job $jobs {
         set name [dict get $job name]
         set log [file join [dict get $job folder] $ngspice::log]
         if {![dict exists $outcome $name]} {
             error "$name never ran, because an earlier run failed"
-        }
-        set status [dict get $outcome $name]
-        if {$status != 0} {
-            error "$name failed with exit status $status, see $log"
         }
         lassign [split $name /] cell corner_name kind
         set handle [open $log]
@@ -305,7 +309,7 @@ proc char::main {arguments} {
     set jobs {}
     dict for {corner_name corner} $corners {
         foreach name $names {
-            set netlists [list [netlist $work $name]]
+            set netlists [list [netlist $name]]
             lappend jobs {*}[jobs $work $name $corner_name $corner $netlists $plan]
         }
     }

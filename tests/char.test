@@ -99,7 +99,7 @@ test netlist-missing {a missing netlist stops the deck} -body {
 
 test netlist-not-extracted {a cell without an extracted netlist stops the run} -body {
     cd [makeDirectory empty]
-    char::netlist build no_such_cell
+    char::netlist no_such_cell
 } -cleanup {
     cd $root
 } -returnCodes error -match glob -result {no extracted netlist for no_such_cell*}
@@ -306,6 +306,34 @@ test run-temperature {an analysis at another temperature stops the build} -body 
 test run-no-analysis {a log without an analysis stops the build} -body {
     stand_in_run silent.sh
 } -returnCodes error -match glob -result {cell/tt/delay: *shows no analysis}
+
+# Two jobs whose stand-in simulator is picked by the run folder, the first
+# getting FIRST and the second SECOND.
+proc stand_in_pair {first second} {
+    set jobs {}
+    foreach kind {setup_rise delay} {
+        set folder [makeDirectory pair_$kind]
+        file delete -force {*}[glob -nocomplain -directory $folder *]
+        set handle [open [file join $folder deck.sp] w]
+        puts $handle "* stand-in deck"
+        close $handle
+        lappend jobs [dict create name cell/tt/$kind folder $folder deck deck.sp kind $kind]
+    }
+    set dispatch [makeFile [join [list \
+        {case $(basename $(pwd)) in} \
+        "  pair_setup_rise) exec sh [case $first] ;;" \
+        "  *) exec sh [case $second] ;;" \
+        esac] \n] dispatch.sh]
+    return [char::run $jobs 1 [corners::read [case limits.toml]] [list sh $dispatch]]
+}
+
+test run-failure-last {a failure in the last job is reported, not a job left unread} -body {
+    stand_in_pair clean.sh crash.sh
+} -returnCodes error -match glob -result {cell/tt/delay failed with exit status 3*}
+
+test run-failure-first {a failure in the first job stops the rest and is reported} -body {
+    stand_in_pair crash.sh clean.sh
+} -returnCodes error -match glob -result {cell/tt/setup_rise failed with exit status 3*}
 
 test run-no-simulator {a simulator that cannot start stops the build} -body {
     stand_in_run_missing
