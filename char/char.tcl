@@ -106,12 +106,10 @@ proc char::run {jobs size corners {program {}}} {
             error "$name never ran, because an earlier run failed"
         }
         lassign [split $name /] cell corner_name kind
-        set handle [open $log]
-        set text [read $handle]
-        close $handle
-        set found [ngspice::problems $text]
-        if {[llength $found] > 0} {
-            error "$name: ngspice reported a problem in $log: [lindex $found 0]"
+        try {
+            set text [ngspice::clean_log $log]
+        } on error {message} {
+            error "$name: $message"
         }
         set celsius [dict get $corners $corner_name temp]
         set seen [ngspice::temperatures $text]

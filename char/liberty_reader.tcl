@@ -272,26 +272,23 @@ proc liberty::children {group type name} {
     return $found
 }
 
-proc liberty::find_cell {library name} {
-    set found [children $library cell $name]
+# the one item found, or an error naming what and where
+proc liberty::only {found what where} {
     if {[llength $found] == 0} {
-        error "no cell $name in [describe $library]"
+        error "no $what in $where"
     }
     if {[llength $found] > 1} {
-        error "cell $name is given [llength $found] times in [describe $library]"
+        error "$what is given [llength $found] times in $where"
     }
     return [lindex $found 0]
 }
 
+proc liberty::find_cell {library name} {
+    return [only [children $library cell $name] "cell $name" [describe $library]]
+}
+
 proc liberty::find_pin {cell name} {
-    set found [children $cell pin $name]
-    if {[llength $found] == 0} {
-        error "no pin $name in [describe $cell]"
-    }
-    if {[llength $found] > 1} {
-        error "pin $name is given [llength $found] times in [describe $cell]"
-    }
-    return [lindex $found 0]
+    return [only [children $cell pin $name] "pin $name" [describe $cell]]
 }
 
 # Timing groups of a pin with related pin and timing type, possibly none.
@@ -318,13 +315,7 @@ proc liberty::complex {group name} {
             lappend found $arguments
         }
     }
-    if {[llength $found] == 0} {
-        error "no $name in [describe $group] at line [dict get $group line]"
-    }
-    if {[llength $found] > 1} {
-        error "$name is given [llength $found] times in [describe $group] at line [dict get $group line]"
-    }
-    return [lindex $found 0]
+    return [only $found $name "[describe $group] at line [dict get $group line]"]
 }
 
 # =============================================================================

@@ -188,8 +188,8 @@ proc ngspice::temperatures {text} {
     return $found
 }
 
-# Reads the log of a finished run, refusing one that reports a problem.
-proc ngspice::read_log {path names} {
+# Text of the log of a finished run, refusing one that reports a problem.
+proc ngspice::clean_log {path} {
     if {![file readable $path]} {
         error "no ngspice log at $path"
     }
@@ -201,6 +201,12 @@ proc ngspice::read_log {path names} {
     if {[llength $found] > 0} {
         error "ngspice reported a problem in $path: [lindex $found 0]"
     }
+    return $text
+}
+
+# Reads the values of a finished run, refusing one that reports a problem.
+proc ngspice::read_log {path names} {
+    set text [clean_log $path]
     try {
         set result [values $text $names]
     } on error {message} {
