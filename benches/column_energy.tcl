@@ -167,7 +167,8 @@ proc column_energy::main {arguments} {
     set handle [open [file join $work deck.sp] w]
     puts -nonewline $handle [deck $netlist $corner_values]
     close $handle
-    set job [dict create name $cell/$corner/energy folder $work deck deck.sp kind energy]
+    set job [dict create name $cell/$corner/energy folder $work deck deck.sp \
+        logs [list [list $cell/$corner/energy ngspice.log {}]]]
     set logs [char::run [list $job] 1 $corners]
     set values [ngspice::values [dict get $logs $cell/$corner/energy] {energy_rise energy_fall window}]
 

@@ -17,7 +17,7 @@ namespace eval datasheet {
     variable budget        1.5
     variable budget_corner tt
 
-    variable kinds {setup_rise setup_fall hold_rise hold_fall delay leakage}
+    variable kinds {setup_rise setup_fall hold_rise hold_fall delay}
 
     # quantity, CSV column and scale from SI
     variable quantities {
@@ -64,6 +64,12 @@ proc datasheet::jobs {name corner_name corner plan} {
     variable work
     variable kinds
     return [char::jobs $work $name $corner_name $corner [netlists $name] $plan $kinds]
+}
+
+# One leakage deck for both cells at a corner
+proc datasheet::leakage_job {names corner_name corner} {
+    variable work
+    return [char::leakage_job $work $names $corner_name $corner [lmap name $names {char::netlist $name}]]
 }
 
 # =============================================================================
@@ -456,10 +462,11 @@ proc datasheet::main {arguments} {
         foreach name $cells {
             lappend jobs {*}[jobs $name $corner_name $corner $plan]
         }
+        lappend jobs [leakage_job $cells $corner_name $corner]
     }
     set jobs [char::ordered $jobs]
 
-    puts "running [llength $jobs] ngspice decks, $size at a time"
+    puts "running [llength $jobs] ngspice sessions and decks, $size at a time"
     set start [clock seconds]
     set logs [char::run $jobs $size $corners]
     set elapsed [expr {[clock seconds] - $start}]

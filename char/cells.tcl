@@ -30,8 +30,10 @@ dict set cells::table ir_dffp_c2mos_1 {
     }
 }
 
-# The column's bits all take the same state in every run.
+# The column's bits all take the same state in every run, and its bit is
+# the slice whose constraint tables start its searches.
 dict set cells::table ir_col4_c2mos [dict create \
+    bit      ir_dffp_c2mos_1 \
     ports    {CLK D[0] D[1] D[2] D[3] SLEEP SLEEPB KAPWR VGND VPWR Q[0] Q[1] Q[2] Q[3]} \
     power    {VPWR KAPWR} \
     ground   {VGND} \

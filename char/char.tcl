@@ -8,26 +8,34 @@ foreach part {ngspice corners cells decks measure liberty} {
 }
 
 namespace eval char {
-    # Table indices in s and F. Constraint tables stay small, because every
-    # entry is a bisection of about a dozen transient runs.
+    # Table indices in s and F. The constraint searches start from the
+    # nearest point already found and stop within the tolerance, and every
+    # run counts against the limit.
     variable plan [dict create \
         slews           {1e-11 4e-11 1.2e-10 4e-10 1.2e-9} \
         loads           {5e-16 2e-15 6e-15 1.5e-14 4e-14} \
         phase           3e-9 \
+        capture         1e-9 \
+        gap             1.5e-9 \
         step            1e-11 \
         load            {kind capacitor value 2e-15} \
         clock_slews     {5e-11 5e-10} \
         data_slews      {5e-11 5e-10} \
         constraint_load {kind capacitor value 2e-15} \
-        limit           14 \
+        limit           20 \
         tolerance       1e-12 \
+        ratio           1.1 \
         bracket         1.5e-9 \
-        settle          1.5e-9 \
+        span            2.5e-10 \
+        first_step      5e-11 \
+        neighbour_step  2e-11 \
+        settle          1e-9 \
         pin_slew        1e-10 \
         pin_phase       2e-9]
     variable constraints {setup_rise setup_fall hold_rise hold_fall}
-    variable kinds [concat $constraints delay leakage pins]
+    variable tables [concat delay $constraints pins]
     variable library_name iron_retain
+    variable session [file join [file dirname [file normalize [info script]]] session.tcl]
 }
 
 # =============================================================================
@@ -42,88 +50,150 @@ proc char::netlist {cell} {
     return $path
 }
 
-# One deck of each kind, each in a run folder of its own named
-# CELL/CORNER/KIND under the work folder.
-proc char::jobs {work name corner_name corner netlists plan {only {}}} {
-    variable kinds
+# The session of one cell at one corner, which keeps one ngspice for its
+# delay, constraint and pin tables, in the run folder CELL/CORNER/tables
+# under the work folder. Seeds map a constraint kind to the log of the same
+# table of another cell, whose points start this cell's searches, and the
+# session then waits for the jobs named in after. A job's logs are triples
+# of the table's key, the log file and the section of the log, if any.
+proc char::jobs {work name corner_name corner netlists plan {only {}} {seeds {}} {after {}}} {
+    variable tables
+    variable session
     if {$only eq ""} {
-        set only $kinds
+        set only $tables
+    }
+    foreach kind $only {
+        if {$kind ni $tables} {
+            error "unknown table kind $kind"
+        }
     }
     set cell [cells::get $name]
-    set jobs {}
-    foreach kind $only {
-        switch -- $kind {
-            delay   {set text [decks::delay $name $cell $corner $netlists $plan]}
-            leakage {set text [decks::leakage $name $cell $corner $netlists]}
-            pins    {set text [decks::pins $name $cell $corner $netlists $plan]}
-            default {set text [decks::constraint $name $cell $corner $netlists $plan $kind]}
-        }
-        set folder [file join $work $name $corner_name $kind]
-        file delete -force $folder
-        file mkdir $folder
-        set handle [open [file join $folder deck.sp] w]
-        puts -nonewline $handle $text
-        close $handle
-        lappend jobs [dict create name $name/$corner_name/$kind folder $folder deck deck.sp kind $kind]
+    set session_kinds [lmap kind $tables {expr {$kind in $only ? $kind : [continue]}}]
+    set folder [Folder $work $name $corner_name tables]
+    Write [file join $folder deck.sp] [decks::bench $name $cell $corner $netlists $plan]
+    Write [file join $folder job.tcl] [dict create cell $name corner $corner plan $plan \
+        kinds $session_kinds deck deck.sp program [ngspice::program] seeds $seeds]
+    set job [dict create name $name/$corner_name/tables folder $folder \
+        command [list [info nameofexecutable] $session job.tcl] log worker.log \
+        logs [lmap kind $session_kinds {list $name/$corner_name/$kind $kind.log {}}] \
+        bits [llength [dict get $cell data]]]
+    if {[llength $after] > 0} {
+        dict set job after $after
     }
-    return $jobs
+    return [list $job]
 }
 
-# The constraint searches come first, so that the longest runs start early.
+# One deck for the leakage states of the cells at one corner, in the run
+# folder CELL/CORNER/leakage under the work folder, named by the first cell.
+# ngspice takes more than twice as long to expand two sets of copies as one,
+# so a deck holds one large cell or a few small ones.
+proc char::leakage_job {work names corner_name corner netlists} {
+    set first [lindex $names 0]
+    set folder [Folder $work $first $corner_name leakage]
+    Write [file join $folder deck.sp] [decks::leakage $names $corner $netlists]
+    return [dict create name $first/$corner_name/leakage folder $folder deck deck.sp \
+        logs [lmap name $names {list $name/$corner_name/leakage ngspice.log $name}] \
+        bits [llength [dict get [cells::get $first] data]]]
+}
+
+proc char::Folder {work name corner_name group} {
+    set folder [file join $work $name $corner_name $group]
+    file delete -force $folder
+    file mkdir $folder
+    return [file normalize $folder]
+}
+
+proc char::Write {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# Table sessions before leakage decks, and wider cells first, so that the
+# longest runs start early.
 proc char::ordered {jobs} {
-    variable kinds
-    set result {}
-    foreach kind $kinds {
-        foreach job $jobs {
-            if {[dict get $job kind] eq $kind} {
-                lappend result $job
+    set ranked {}
+    foreach job $jobs {
+        foreach key {name logs folder} {
+            if {![dict exists $job $key]} {
+                error "job \"[expr {[dict exists $job name] ? [dict get $job name] : $job}]\" has no $key"
             }
         }
+        set session [dict exists $job command]
+        set bits [expr {[dict exists $job bits] ? [dict get $job bits] : 1}]
+        lappend ranked [list [expr {$session ? 0 : 1}] [expr {-$bits}] $job]
     }
-    if {[llength $result] != [llength $jobs]} {
-        error "[expr {[llength $jobs] - [llength $result]}] jobs are of no known kind"
-    }
-    return $result
+    return [lmap entry [lsort -integer -index 0 [lsort -integer -index 1 $ranked]] {
+        lindex $entry 2
+    }]
 }
 
-# Runs the jobs and reads each log. Any job that did not exit cleanly, that
-# printed a problem, or that ran at another temperature stops the build.
+# Runs the jobs and reads each table's log. Any job that did not exit
+# cleanly, any log that reports a problem, and any analysis at another
+# temperature stops the build.
 proc char::run {jobs size corners {program {}}} {
     set outcome [ngspice::pool $jobs $size $program]
     foreach job $jobs {
         set name [dict get $job name]
         if {[dict exists $outcome $name] && [dict get $outcome $name] != 0} {
+            set log [file join [dict get $job folder] [ngspice::job_log $job]]
             error "$name failed with exit status [dict get $outcome $name],\
-                see [file join [dict get $job folder] $ngspice::log]"
+                see $log[Last $log]"
         }
     }
 
     set logs [dict create]
     foreach job $jobs {
         set name [dict get $job name]
-        set log [file join [dict get $job folder] $ngspice::log]
         if {![dict exists $outcome $name]} {
             error "$name never ran, because an earlier run failed"
         }
-        lassign [split $name /] cell corner_name kind
-        try {
-            set text [ngspice::clean_log $log]
-        } on error {message} {
-            error "$name: $message"
-        }
-        set celsius [dict get $corners $corner_name temp]
-        set seen [ngspice::temperatures $text]
-        if {[llength $seen] == 0} {
-            error "$name: $log shows no analysis"
-        }
-        foreach value $seen {
-            if {abs($value - $celsius) > 1e-6} {
-                error "$name: an analysis ran at $value C, not $celsius C"
+        set texts [dict create]
+        foreach entry [dict get $job logs] {
+            lassign $entry key file section
+            lassign [split $key /] cell corner_name kind
+            set log [file join [dict get $job folder] $file]
+            if {![dict exists $texts $file]} {
+                try {
+                    set text [ngspice::clean_log $log]
+                } on error {message} {
+                    error "$key: $message"
+                }
+                set celsius [dict get $corners $corner_name temp]
+                set seen [ngspice::temperatures $text]
+                if {[llength $seen] == 0} {
+                    error "$key: $log shows no analysis"
+                }
+                foreach value $seen {
+                    if {abs($value - $celsius) > 1e-6} {
+                        error "$key: an analysis ran at $value C, not $celsius C"
+                    }
+                }
+                dict set texts $file $text
             }
+            set text [dict get $texts $file]
+            if {$section ne ""} {
+                try {
+                    set text [decks::section $text $section]
+                } on error {message} {
+                    error "$key: $message in $log"
+                }
+            }
+            dict set logs $key $text
         }
-        dict set logs $name $text
     }
     return $logs
+}
+
+# The last line of a failed job's log, which holds the session's message.
+proc char::Last {path} {
+    if {![file readable $path]} {
+        return ""
+    }
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    return [expr {[llength $lines] > 0 ? ": [lindex $lines end]" : ""}]
 }
 
 proc char::printed {text names} {
@@ -158,7 +228,6 @@ proc char::log {logs key kind} {
 proc char::delay_values {logs key vdd plan {outputs {{}}}} {
     set rows [llength [dict get $plan slews]]
     set columns [llength [dict get $plan loads]]
-    set events {d_rise q_rise clk_fall clk_rise d_fall q_fall}
     set prefixes {}
     foreach output $outputs {
         foreach group {cell_rise rise_transition cell_fall fall_transition
@@ -166,9 +235,12 @@ proc char::delay_values {logs key vdd plan {outputs {{}}}} {
             lappend prefixes $group$output
         }
     }
-    lappend prefixes {*}[lmap event $events {string cat energy_ $event}] \
-        {*}[lmap event $events {string cat window_ $event}]
-    set values [printed [log $logs $key delay] [names $prefixes $rows $columns]]
+    lappend prefixes energy_q_rise energy_q_fall window_q_rise window_q_fall
+    set first {}
+    foreach event {d_rise clk_fall clk_rise d_fall} {
+        lappend first energy_$event window_$event
+    }
+    set values [printed [log $logs $key delay] [concat [names $prefixes $rows $columns] [names $first $rows 1]]]
     measure::settled $values $rows $columns $vdd $outputs
     return $values
 }
@@ -302,6 +374,50 @@ proc char::results {name corner_name corner logs plan} {
 # Command line
 # =============================================================================
 
+# A column's constraint searches start from the same points of its bit's
+# tables, where that bit is characterised in the same run. The column's
+# session then waits for the bit's, and its values depend on the bit's
+# within the tolerance, so a column is characterised with its bit.
+proc char::seeds {work name corner_name names} {
+    variable constraints
+    set cell [cells::get $name]
+    if {![dict exists $cell bit] || [dict get $cell bit] ni $names} {
+        return {{} {}}
+    }
+    set bit [dict get $cell bit]
+    set folder [file normalize [file join $work $bit $corner_name tables]]
+    set seeds {}
+    foreach kind $constraints {
+        lappend seeds $kind [file join $folder $kind.log]
+    }
+    return [list $seeds [list $bit/$corner_name/tables]]
+}
+
+# One line for each table of each job: the job's wall time, the table's time
+# and its number of transient runs, from the sessions' own records.
+proc char::profile {jobs elapsed path} {
+    set lines [list "job,start_s,wall_s,table,table_s,runs"]
+    set times [ngspice::times]
+    foreach job $jobs {
+        set name [dict get $job name]
+        lassign [dict get $times $name] start finish
+        set prefix [format "%s,%.1f,%.1f" $name [expr {$start / 1000.0}] [expr {($finish - $start) / 1000.0}]]
+        set record [file join [dict get $job folder] profile.txt]
+        if {[file readable $record]} {
+            set handle [open $record]
+            foreach line [split [string trim [read $handle]] \n] {
+                lassign $line table milliseconds runs
+                lappend lines [format "%s,%s,%.1f,%d" $prefix $table [expr {$milliseconds / 1000.0}] $runs]
+            }
+            close $handle
+        } else {
+            lappend lines "$prefix,deck,,1"
+        }
+    }
+    lappend lines [format "all,0.0,%.1f,,," [expr {$elapsed / 1000.0}]]
+    Write $path [join $lines \n]\n
+}
+
 proc char::usage {} {
     return "usage: char.tcl ?-jobs N? ?-limits FILE? ?-work DIR? ?-out DIR? CELL..."
 }
@@ -334,15 +450,21 @@ proc char::main {arguments} {
     }
 
     set corners [corners::read $limits]
+    set netlists [lmap name $names {netlist $name}]
     set jobs {}
     dict for {corner_name corner} $corners {
-        foreach name $names {
-            set netlists [list [netlist $name]]
-            lappend jobs {*}[jobs $work $name $corner_name $corner $netlists $plan]
+        foreach name $names netlist $netlists {
+            lassign [seeds $work $name $corner_name $names] seeds after
+            lappend jobs {*}[jobs $work $name $corner_name $corner [list $netlist] $plan {} $seeds $after]
+        }
+        foreach name $names netlist $netlists {
+            lappend jobs [leakage_job $work [list $name] $corner_name $corner [list $netlist]]
         }
     }
 
+    set started [clock milliseconds]
     set logs [run [ordered $jobs] $size $corners]
+    profile $jobs [expr {[clock milliseconds] - $started}] [file join $work profile.csv]
 
     file mkdir $out
     dict for {corner_name corner} $corners {

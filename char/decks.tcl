@@ -117,12 +117,48 @@ proc decks::list_ns {values} {
 }
 
 # =============================================================================
-# Decks
+# Session bench
 # =============================================================================
 
-proc decks::delay {name cell corner netlists plan} {
+# The circuit that one session keeps for the delay, pin and constraint
+# tables: the cell with its clock and data sources, its sense sources and the
+# delay table's load on every output.
+proc decks::bench {name cell corner netlists plan} {
+    set header [header "iron-retain tables $name" $corner $netlists {} [held $cell $corner]]
+    set body [fill [template bench] [dict create \
+        DUT   [dut $name $cell] \
+        SENSE [sense $cell] \
+        LOAD  [load [dict get $plan load] $cell]]]
+    return $header\n$body
+}
+
+# Commands of a template, without its comment lines, which ngspice refuses
+# when they are indented.
+proc decks::commands {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match {\**} [string trimleft $line]]} continue
+        lappend lines $line
+    }
+    return [string trim [join $lines \n] \n]\n
+}
+
+# Commands that give every output's load capacitor one value. A table that
+# needs another load than the bench's kind is refused.
+proc decks::set_load {cell bench_load load} {
+    if {[dict get $load kind] ne [dict get $bench_load kind]} {
+        error "a $load load cannot be set on a bench built with a [dict get $bench_load kind] load"
+    }
+    if {[dict get $load kind] ne "capacitor"} {
+        return {}
+    }
+    return [join [lmap suffix [cells::suffixes $cell] {
+        format "alter cload%s = %.6gf" $suffix [expr {[dict get $load value] * 1e15}]
+    }] \n]\n
+}
+
+proc decks::delay {name cell corner plan} {
     set load [dict get $plan load]
-    set header [header "iron-retain delay $name" $corner $netlists {} [held $cell $corner]]
     if {[dict get $load kind] eq "capacitor"} {
         set loads [join [lmap value [dict get $plan loads] {format %.6gf [expr {$value * 1e15}]}]]
         set alter [join [lmap suffix [cells::suffixes $cell] {
@@ -132,18 +168,14 @@ proc decks::delay {name cell corner netlists plan} {
         set loads 0
         set alter "    * the load is a cell"
     }
-    set body [fill [template delay] [dict create \
-        DUT        [dut $name $cell] \
-        SENSE      [sense $cell] \
-        LOAD       [load $load $cell] \
+    return [commands [fill [template delay] [dict create \
         VDD        [dict get $corner vdd] \
         SLEWS      [list_ns [dict get $plan slews]] \
         PHASE      [seconds [dict get $plan phase]] \
         LOADS      $loads \
         ALTER_LOAD $alter \
         STEP       [seconds [dict get $plan step]] \
-        OUTPUT_MEASURES [delay_measures $cell]]]
-    return $header\n$body
+        OUTPUT_MEASURES [delay_measures $cell]]]]
 }
 
 # Delays, slews and settled levels of each output
@@ -153,11 +185,11 @@ proc decks::delay_measures {cell} {
         lappend lines \
             "    meas tran rise_delay$suffix trig v(clk) val=\$&half rise=1 td=\$&c3 targ v($node) val=\$&half rise=1 td=\$&c3" \
             "    meas tran rise_slew$suffix trig v($node) val=\$&low rise=1 td=\$&c3 targ v($node) val=\$&high rise=1 td=\$&c3" \
-            "    meas tran fall_delay$suffix trig v(clk) val=\$&half rise=1 td=\$&c7 targ v($node) val=\$&half fall=1 td=\$&c7" \
-            "    meas tran fall_slew$suffix trig v($node) val=\$&high fall=1 td=\$&c7 targ v($node) val=\$&low fall=1 td=\$&c7" \
+            "    meas tran fall_delay$suffix trig v(clk) val=\$&half rise=1 td=\$&fall_edge targ v($node) val=\$&half fall=1 td=\$&fall_edge" \
+            "    meas tran fall_slew$suffix trig v($node) val=\$&high fall=1 td=\$&fall_edge targ v($node) val=\$&low fall=1 td=\$&fall_edge" \
             "    meas tran settle_zero$suffix find v($node) at=\$&c2" \
             "    meas tran settle_rise$suffix find v($node) at=\$&c4" \
-            "    meas tran settle_hold$suffix find v($node) at=\$&c6" \
+            "    meas tran settle_hold$suffix find v($node) at=\$&hold_edge" \
             "    meas tran settle_fall$suffix find v($node) at=\$&last"
         set names {}
         foreach {result measured} {cell_rise rise_delay rise_transition rise_slew cell_fall fall_delay
@@ -173,136 +205,167 @@ proc decks::delay_measures {cell} {
 
 # Kinds: setup_rise, setup_fall, hold_rise and hold_fall, named by the kind
 # of constraint and the edge of D that it bounds.
-proc decks::constraint {name cell corner netlists plan kind} {
+proc decks::constraint_kind {kind} {
     switch -- $kind {
-        setup_rise {set start 0; set good "qend > 0.9 * supply"}
-        setup_fall {set start 1; set good "qend < 0.1 * supply"}
-        hold_rise  {set start 1; set good "qend < 0.1 * supply"}
-        hold_fall  {set start 0; set good "qend > 0.9 * supply"}
+        setup_rise {return {start 0 good "qend > 0.9 * supply"}}
+        setup_fall {return {start 1 good "qend < 0.1 * supply"}}
+        hold_rise  {return {start 1 good "qend < 0.1 * supply"}}
+        hold_fall  {return {start 0 good "qend > 0.9 * supply"}}
         default    {error "unknown constraint kind $kind"}
     }
-    if {[string match setup_* $kind]} {
-        set edge [join {
-            {      let ds = tc - offset - 0.5 * dramp}
-            {      let dse = ds + dramp}
-            {      alter @vd[pwl] = [ 0 $&start $&ds $&start $&dse $&other ]}
-        } \n]
-    } else {
-        set edge [join {
-            {      let ds = tc + offset - 0.5 * dramp}
-            {      let dse = ds + dramp}
-            {      alter @vd[pwl] = [ 0 $&start $&early $&start $&earlye $&other $&ds $&other $&dse $&start ]}
-        } \n]
-    }
-
-    set header [header "iron-retain $kind $name" $corner $netlists {} [held $cell $corner]]
-    set body [fill [template constraint] [dict create \
-        DUT         [dut $name $cell] \
-        SENSE       [sense $cell] \
-        LOAD        [load [dict get $plan constraint_load] $cell] \
-        VDD         [dict get $corner vdd] \
-        START       $start \
-        LIMIT       [dict get $plan limit] \
-        TOLERANCE   [seconds [dict get $plan tolerance]] \
-        CLOCK_SLEWS [list_ns [dict get $plan clock_slews]] \
-        DATA_SLEWS  [list_ns [dict get $plan data_slews]] \
-        BRACKET     [seconds [dict get $plan bracket]] \
-        SETTLE      [seconds [dict get $plan settle]] \
-        DATA_EDGE   $edge \
-        STEP        [seconds [dict get $plan step]] \
-        CHECK       [constraint_check $cell $good] \
-        START_REFERENCES [join [lmap suffix [cells::suffixes $cell] {
-            string cat "    let reference$suffix = 0"
-        }] \n] \
-        REFERENCE_RESULTS [join [lmap suffix [cells::suffixes $cell] {
-            string cat "    let ${kind}_reference${suffix}_{\$i}_{\$j} = reference$suffix\n" \
-                "    print ${kind}_reference${suffix}_{\$i}_{\$j}"
-        }] \n] \
-        KIND        $kind]]
-    return $header\n$body
 }
 
-# One step of the search works where every output ends at its good level no
-# later than 10% past its clock-to-Q at the far end of the bracket.
+# One run of a constraint search at one offset, in s. The run reaches the
+# tested edge's side of the clock by as much as the offset needs, so a run
+# near the boundary is shorter than one at the far end of the range.
+proc decks::probe {cell corner plan kind clock_slew data_slew offset} {
+    set form [constraint_kind $kind]
+    if {[string match setup_* $kind]} {
+        set edge [join {
+            {let ds = tc - offset - 0.5 * dramp}
+            {let dse = ds + dramp}
+            {alter @vd[pwl] = [ 0 $&start $&ds $&start $&dse $&other ]}
+        } \n]
+        set lead [expr {max($offset, 0.0)}]
+        set tail [expr {max(-$offset, 0.0)}]
+    } else {
+        set edge [join {
+            {let ds = tc + offset - 0.5 * dramp}
+            {let dse = ds + dramp}
+            {alter @vd[pwl] = [ 0 $&start $&early $&start $&earlye $&other $&ds $&other $&dse $&start ]}
+        } \n]
+        set lead [expr {max(-$offset, 0.0)}]
+        set tail [expr {max($offset, 0.0)}]
+    }
+    return [commands [fill [template constraint] [dict create \
+        VDD        [dict get $corner vdd] \
+        START      [dict get $form start] \
+        OFFSET     [exact $offset] \
+        CLOCK_SLEW [seconds $clock_slew] \
+        DATA_SLEW  [seconds $data_slew] \
+        LEAD       [exact $lead] \
+        TAIL       [exact $tail] \
+        CAPTURE    [seconds [dict get $plan capture]] \
+        GAP        [seconds [dict get $plan gap]] \
+        SETTLE     [seconds [dict get $plan settle]] \
+        DATA_EDGE  $edge \
+        STEP       [seconds [dict get $plan step]] \
+        CHECK      [constraint_check $cell [dict get $form good]]]]]
+}
+
+# A number written so that ngspice reads back the same double.
+proc decks::exact {value} {
+    return [format %.17g $value]
+}
+
+# Every output's end level, whether it is good, and where it is good its
+# clock-to-Q. A column's outputs are judged one by one.
 proc decks::constraint_check {cell good} {
     set lines {}
-    set flags {}
+    set names {}
     foreach node [cells::output_nodes $cell] suffix [cells::suffixes $cell] {
         lappend lines \
-            "      let works$suffix = 0" \
-            "      meas tran qend$suffix find v($node) at=\$&last" \
-            "      if [string map [list qend qend$suffix] $good]" \
-            "        meas tran qlast$suffix when v($node)=\$&half cross=last" \
-            "        let clk_to_q$suffix = qlast$suffix - tc" \
-            "        if step = -2" \
-            "          let reference$suffix = clk_to_q$suffix" \
-            "          let works$suffix = 1" \
-            "        else" \
-            "          if clk_to_q$suffix <= 1.1 * reference$suffix" \
-            "            let works$suffix = 1" \
-            "          end" \
-            "        end" \
-            "      end"
-        lappend flags works$suffix
+            "meas tran m_qend$suffix find v($node) at=\$&last" \
+            "let qend$suffix = m_qend$suffix" \
+            "let good$suffix = 0" \
+            "let delay$suffix = 0" \
+            "if [string map [list qend qend$suffix] $good]" \
+            "  meas tran m_qlast$suffix when v($node)=\$&half cross=last" \
+            "  let good$suffix = 1" \
+            "  let delay$suffix = m_qlast$suffix - tc" \
+            "end"
+        lappend names good$suffix delay$suffix
     }
-    if {$flags ne "works"} {
-        lappend lines "      let works = [join $flags { * }]"
-    }
+    lappend lines "print [join $names]"
     return [join $lines \n]
 }
 
-# One copy of the cell for each state of CLK, D and the stored value, each on
-# its own supply. Nodesets put every latch in its state, and the printed
-# output level shows that the operating point kept it.
-proc decks::leakage {name cell corner netlists} {
-    set header [header "iron-retain leakage $name" $corner $netlists {{.option gmin=1e-18}} [held $cell $corner]]
+# One copy of each cell for each state of CLK, D and the stored value, each
+# on its own supply, with the copies of a later cell named after its place
+# in the list. Nodesets put every latch in its state, and the printed output
+# level shows that the operating point kept it. One operating point serves
+# every cell, so that the models load once, and each cell's results follow a
+# line "@@cell NAME".
+proc decks::leakage {names corner netlists} {
+    set held [dict create]
+    foreach name $names {
+        dict for {port level} [dict get [cells::get $name] held] {
+            if {[dict exists $held $port] && [dict get $held $port] != $level} {
+                error "cells of one leakage deck hold $port at different levels"
+            }
+            dict set held $port $level
+        }
+    }
+    set header [header "iron-retain leakage [join $names]" $corner $netlists {{.option gmin=1e-18}} \
+        [held [dict create held $held] $corner]]
     set vdd [dict get $corner vdd]
     set lines {}
-    foreach state [states] {
-        lassign $state clock data stored
-        set tag [state_tag $clock $data $stored]
+    set results {}
+    set index 0
+    foreach name $names {
+        set cell [cells::get $name]
+        set prefix [expr {$index == 0 ? "" : "c${index}_"}]
         set data_nodes [cells::data_nodes $cell]
         set output_nodes [cells::output_nodes $cell]
-        set nodes {}
-        foreach node [cells::nodes $cell] {
-            if {$node in {vdd clk}} {
-                set node ${node}_$tag
-            } elseif {$node in $data_nodes} {
-                set node d_$tag
-            } elseif {$node in $output_nodes} {
-                set node ${node}_$tag
+        lappend results "echo @@cell $name"
+        foreach state [states] {
+            lassign $state clock data stored
+            set tag [state_tag $clock $data $stored]
+            set own $prefix$tag
+            set nodes {}
+            foreach node [cells::nodes $cell] {
+                if {$node in {vdd clk}} {
+                    set node ${node}_$own
+                } elseif {$node in $data_nodes} {
+                    set node d_$own
+                } elseif {$node in $output_nodes} {
+                    set node ${node}_$own
+                }
+                lappend nodes $node
             }
-            lappend nodes $node
+            lappend lines "* $name, state $tag"
+            lappend lines "vvdd_$own vdd_$own 0 $vdd"
+            lappend lines "vclk_$own clk_$own 0 [expr {$clock ? $vdd : 0}]"
+            lappend lines "vd_$own d_$own 0 [expr {$data ? $vdd : 0}]"
+            lappend lines "x_$own [join $nodes] $name"
+            set sets [lmap node $output_nodes {string cat "v(${node}_$own)=" [expr {$stored ? $vdd : 0}]}]
+            foreach {node level} [cells::storage $cell $clock $data $stored] {
+                lappend sets "v(x_$own.$node)=[expr {$level ? $vdd : 0}]"
+            }
+            lappend lines ".nodeset [join $sets]" ""
+
+            lappend results "let leakage_$tag = -$vdd * i(vvdd_$own)" "print leakage_$tag"
+            foreach node $output_nodes suffix [cells::suffixes $cell] {
+                lappend results "let level${suffix}_$tag = v(${node}_$own)" "print level${suffix}_$tag"
+            }
         }
-        lappend lines "* state $tag"
-        lappend lines "vvdd_$tag vdd_$tag 0 $vdd"
-        lappend lines "vclk_$tag clk_$tag 0 [expr {$clock ? $vdd : 0}]"
-        lappend lines "vd_$tag d_$tag 0 [expr {$data ? $vdd : 0}]"
-        lappend lines "x_$tag [join $nodes] $name"
-        set sets [lmap node $output_nodes {string cat "v(${node}_$tag)=" [expr {$stored ? $vdd : 0}]}]
-        foreach {node level} [cells::storage $cell $clock $data $stored] {
-            lappend sets "v(x_$tag.$node)=[expr {$level ? $vdd : 0}]"
-        }
-        lappend lines ".nodeset [join $sets]" ""
+        incr index
     }
 
-    lappend lines ".control" "set num_threads=1" "set rndseed=1" "set numdgt=7" "op"
-    foreach state [states] {
-        set tag [state_tag {*}$state]
-        lappend lines "let leakage_$tag = -$vdd * i(vvdd_$tag)"
-        lappend lines "print leakage_$tag"
-        foreach node [cells::output_nodes $cell] suffix [cells::suffixes $cell] {
-            lappend lines "let level${suffix}_$tag = v(${node}_$tag)" "print level${suffix}_$tag"
-        }
-    }
-    lappend lines ".endc" "" ".end"
+    lappend lines ".control" "set num_threads=1" "set rndseed=1" "set numdgt=7" "op" {*}$results ".endc" "" ".end"
     return "$header\n[join $lines \n]\n"
 }
 
-proc decks::pins {name cell corner netlists plan} {
+# Part of a log from the line "@@cell NAME" to the next such line.
+proc decks::section {text name} {
+    set lines [split $text \n]
+    set first [lsearch -exact $lines "@@cell $name"]
+    if {$first < 0} {
+        error "the log has no results of $name"
+    }
+    set rest [lrange $lines [expr {$first + 1}] end]
+    set next [lsearch -glob $rest "@@cell *"]
+    if {$next >= 0} {
+        set rest [lrange $rest 0 [expr {$next - 1}]]
+    }
+    return [join $rest \n]
+}
+
+# Pin capacitance run. The held inputs' sources take ramps here, so the
+# session runs it after every other table.
+proc decks::pins {cell corner plan} {
     set slew [dict get $plan pin_slew]
     set vdd [dict get $corner vdd]
-    set held {}
     set edges {}
     set measures {}
     set prints {}
@@ -311,7 +374,6 @@ proc decks::pins {name cell corner netlists plan} {
         set node [string tolower $port]
         set rest [expr {$level ? $vdd : 0}]
         set away [expr {$level ? 0 : $vdd}]
-        lappend held "vhold_$node $node 0 $rest"
         set first [expr {2 * $index}]
         lappend edges "let h1 = held + $first * phase" "let h1e = h1 + ramp" \
             "let h2 = h1 + phase" "let h2e = h2 + ramp" "let h3 = h2 + phase" \
@@ -328,9 +390,7 @@ proc decks::pins {name cell corner netlists plan} {
         incr index
     }
 
-    set header [header "iron-retain pins $name" $corner $netlists {} $held]
-    set body [fill [template pins] [dict create \
-        DUT           [dut $name $cell] \
+    return [commands [fill [template pins] [dict create \
         VDD           [dict get $corner vdd] \
         SLEW          [seconds $slew] \
         PHASE         [seconds [dict get $plan pin_phase]] \
@@ -339,13 +399,11 @@ proc decks::pins {name cell corner netlists plan} {
         STEP          [seconds [dict get $plan step]] \
         HELD_MEASURES [join $measures \n] \
         HELD_PRINTS   [join $prints \n] \
-        SENSE         [sense $cell] \
         DATA_MEASURES [pin_data_measures $cell] \
         OUTPUT_MEASURES [join [lmap node [cells::output_nodes $cell] suffix [cells::suffixes $cell] {
             string cat "meas tran m_q_low$suffix find v($node) at=\$&held\n" \
                 "let q_low$suffix = m_q_low$suffix\n" "print q_low$suffix"
-        }] \n]]]
-    return $header\n$body
+        }] \n]]]]
 }
 
 # Charge of each data pin with the clock low and high. One bit is measured at

@@ -33,12 +33,12 @@ proc measure::table {values prefix rows columns} {
 }
 
 # =============================================================================
-# Bisection
+# Constraint searches
 # =============================================================================
 
-# The far end of the bracket must work, the near end must fail, and the
-# bracket must close to the tolerance within the iteration limit.
-proc measure::bisection {values kind i j limit tolerance} {
+# The far end of the search must work, a failing point must have been
+# found, and the two must close to the tolerance within the run limit.
+proc measure::boundary {values kind i j limit tolerance} {
     set point ${kind}_${i}_$j
     set high_works [number $values ${kind}_high_works_${i}_$j]
     set low_fails [number $values ${kind}_low_fails_${i}_$j]
@@ -51,11 +51,11 @@ proc measure::bisection {values kind i j limit tolerance} {
         error "$point does not bracket: the cell works at the near end of the search"
     }
     if {$steps > $limit} {
-        error "$point took $steps iterations, more than the limit of $limit"
+        error "$point took $steps runs, more than the limit of $limit"
     }
     # printed widths carry seven digits
     if {$width > $tolerance * (1 + 1e-6)} {
-        error [format "%s did not converge within %d iterations (bracket %.3g ps, tolerance %.3g ps)" \
+        error [format "%s did not converge within %d runs (bracket %.3g ps, tolerance %.3g ps)" \
             $point $limit [expr {$width * 1e12}] [expr {$tolerance * 1e12}]]
     }
     return [number $values $point]
@@ -66,7 +66,7 @@ proc measure::constraint_table {values kind rows columns limit tolerance} {
     for {set i 0} {$i < $rows} {incr i} {
         set row {}
         for {set j 0} {$j < $columns} {incr j} {
-            lappend row [bisection $values $kind $i $j $limit $tolerance]
+            lappend row [boundary $values $kind $i $j $limit $tolerance]
         }
         lappend table $row
     }

@@ -8,6 +8,7 @@ namespace eval ngspice {
     variable running 0
     variable stopped 0
     variable outcome {}
+    variable times {}
 }
 
 # =============================================================================
@@ -39,11 +40,13 @@ proc ngspice::version {{program {}}} {
 # Worker pool
 # =============================================================================
 
-# Each job is a dict with name, folder and deck. The deck runs in its folder as
-# `ngspice -b DECK` with its output in ngspice.log there. The result maps each
-# job name to the exit status, or -1 when ngspice could not be started. After
-# a failure no further job is started, so a name missing from the result means
-# that job never ran.
+# Each job is a dict with name and folder, and either a deck, which runs as
+# `ngspice -b DECK` in the folder, or a command, a list run there as it is.
+# The output goes to the job's log in its folder (ngspice.log unless the job
+# names another). A job whose after list names other jobs starts only when
+# they have all finished cleanly. The result maps each job name to its exit
+# status, or -1 when the job could not be started. After a failure no further
+# job is started, so a name missing from the result means that job never ran.
 proc ngspice::pool {jobs size {program {}}} {
     variable queue
     variable running
@@ -53,44 +56,106 @@ proc ngspice::pool {jobs size {program {}}} {
     if {![string is integer -strict $size] || $size < 1} {
         error "pool size must be a whole number of at least 1, not \"$size\""
     }
+    set names [lmap job $jobs {dict get $job name}]
+    foreach job $jobs {
+        foreach name [Needs $job] {
+            if {$name ni $names} {
+                error "job [dict get $job name] waits for $name, which is not in the pool"
+            }
+        }
+    }
     if {$program eq ""} {
-        set program [program]
+        foreach job $jobs {
+            if {[dict exists $job deck]} {
+                set program [program]
+                break
+            }
+        }
     }
     set queue $jobs
     set running 0
     set stopped 0
     set outcome [dict create]
+    variable times [dict create]
+    variable origin [clock milliseconds]
 
-    while {!$stopped && $running < $size && [llength $queue] > 0} {
-        Launch $program
-    }
+    Fill $program $size
     while {$running > 0} {
         vwait [namespace current]::running
+        Fill $program $size
+    }
+    if {!$stopped && [llength $queue] > 0} {
+        error "[llength $queue] jobs wait for jobs that never finish"
     }
     return $outcome
 }
 
-proc ngspice::Launch {program} {
+proc ngspice::Needs {job} {
+    return [expr {[dict exists $job after] ? [dict get $job after] : {}}]
+}
+
+# Starts queued jobs, first in queue order, whose jobs before them have
+# finished cleanly, until the pool is full.
+proc ngspice::Fill {program size} {
     variable queue
     variable running
     variable stopped
     variable outcome
-    variable log
 
-    set job [lindex $queue 0]
-    set queue [lrange $queue 1 end]
+    while {!$stopped && $running < $size} {
+        set index -1
+        foreach job $queue {
+            incr index
+            set ready 1
+            foreach name [Needs $job] {
+                if {![dict exists $outcome $name] || [dict get $outcome $name] != 0} {
+                    set ready 0
+                    break
+                }
+            }
+            if {$ready} break
+        }
+        if {$index < 0 || !$ready} {
+            return
+        }
+        set queue [lreplace $queue $index $index]
+        Launch $program $job
+    }
+}
+
+# Start and end in ms from the start of the last pool, for each job started.
+proc ngspice::times {} {
+    variable times
+    return $times
+}
+
+proc ngspice::job_log {job} {
+    variable log
+    return [expr {[dict exists $job log] ? [dict get $job log] : $log}]
+}
+
+proc ngspice::Launch {program job} {
+    variable running
+    variable stopped
+    variable outcome
+
     set folder [dict get $job folder]
+    if {[dict exists $job command]} {
+        set command [dict get $job command]
+    } else {
+        set command [list {*}$program -b [dict get $job deck]]
+    }
 
     # a pipe takes the working folder of this process when it opens
     set here [pwd]
     try {
-        set file [open [file join $folder $log] w]
+        set file [open [file join $folder [job_log $job]] w]
         cd $folder
-        set pipe [open |[list {*}$program -b [dict get $job deck] 2>@1] r]
+        set pipe [open |[list {*}$command 2>@1] r]
     } on error {message} {
         cd $here
         if {[info exists file]} {
-            puts $file "could not start ngspice: $message"
+            puts $file "could not start [lindex $command 0]: $message"
             close $file
         }
         dict set outcome [dict get $job name] -1
@@ -101,12 +166,14 @@ proc ngspice::Launch {program} {
 
     fconfigure $pipe -blocking 0 -translation binary
     fconfigure $file -translation binary
+    variable times
+    variable origin
+    dict set times [dict get $job name] [list [expr {[clock milliseconds] - $origin}] {}]
     incr running
-    fileevent $pipe readable [list [namespace current]::Drain $program $job $pipe $file]
+    fileevent $pipe readable [list [namespace current]::Drain $job $pipe $file]
 }
 
-proc ngspice::Drain {program job pipe file} {
-    variable queue
+proc ngspice::Drain {job pipe file} {
     variable running
     variable stopped
     variable outcome
@@ -128,15 +195,94 @@ proc ngspice::Drain {program job pipe file} {
         puts $file "\npipe error: $message"
     }
     close $file
+    variable times
+    variable origin
+    dict set times [dict get $job name] [list [lindex [dict get $times [dict get $job name]] 0] \
+        [expr {[clock milliseconds] - $origin}]]
     dict set outcome [dict get $job name] $status
     if {$status != 0} {
         set stopped 1
     }
-
-    if {!$stopped && [llength $queue] > 0} {
-        Launch $program
-    }
     incr running -1
+}
+
+# =============================================================================
+# Session
+# =============================================================================
+
+# One ngspice in pipe mode, which keeps its circuit between blocks of
+# commands, so that the models load once. Each block ends with an echo of a
+# marker, and its reply is everything ngspice prints before the marker. Every
+# reply is copied to the session's transcript, which the caller may move from
+# file to file.
+proc ngspice::open_session {transcript {program {}}} {
+    if {$program eq ""} {
+        set program [program]
+    }
+    set channel [open |[list {*}$program -p 2>@1] r+]
+    fconfigure $channel -buffering line -translation lf
+    set log [open $transcript w]
+    return [dict create channel $channel log $log count 0]
+}
+
+proc ngspice::transcript {sessionName path {access w}} {
+    upvar 1 $sessionName session
+    close [dict get $session log]
+    dict set session log [open $path $access]
+}
+
+# A line of the caller's own in the transcript.
+proc ngspice::note {sessionName text} {
+    upvar 1 $sessionName session
+    puts [dict get $session log] $text
+    flush [dict get $session log]
+}
+
+# Sends a block and returns its reply. A reply that reports a problem, or a
+# simulator that ends before the marker, is an error.
+proc ngspice::send {sessionName commands} {
+    upvar 1 $sessionName session
+    set channel [dict get $session channel]
+    dict incr session count
+    set marker "@@reply [dict get $session count]"
+    puts $channel [string trimright $commands \n]
+    puts $channel "echo $marker"
+    flush $channel
+
+    set reply {}
+    while {1} {
+        if {[gets $channel line] < 0} {
+            puts -nonewline [dict get $session log] $reply
+            error "ngspice ended before it finished \"[lindex [split [string trim $commands] \n] 0]\""
+        }
+        if {$line eq $marker} {
+            break
+        }
+        append reply $line \n
+    }
+    puts -nonewline [dict get $session log] $reply
+    flush [dict get $session log]
+
+    set found [problems $reply]
+    if {[llength $found] > 0} {
+        error "ngspice reported a problem: [lindex $found 0]"
+    }
+    return $reply
+}
+
+proc ngspice::close_session {sessionName} {
+    upvar 1 $sessionName session
+    set channel [dict get $session channel]
+    puts $channel quit
+    flush $channel
+    fconfigure $channel -blocking 1
+    puts -nonewline [dict get $session log] [read $channel]
+    close [dict get $session log]
+    try {
+        close $channel
+    } trap CHILDSTATUS {message options} {
+        error "ngspice exited with status [lindex [dict get $options -errorcode] 2]"
+    }
 }
 
 # =============================================================================
@@ -147,7 +293,7 @@ proc ngspice::Drain {program job pipe file} {
 proc ngspice::problems {text} {
     set found {}
     foreach line [split $text \n] {
-        if {[regexp -nocase {\merror\M|no convergence|could not find|aborted|timestep too small|failed} $line]} {
+        if {[regexp -nocase {\merror\M|no convergence|could not find|aborted|timestep too small|failed|no such command} $line]} {
             lappend found [string trim $line]
         }
     }
@@ -157,13 +303,22 @@ proc ngspice::problems {text} {
 # Reads each wanted name from "name = value" lines, exactly once.
 proc ngspice::values {text names} {
     set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-    set lines [split $text \n]
+
+    # lines by their first word, where a blank, = or the line's end follows it
+    set index [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\w+)(\s|=|$)} $line -> word]} {
+            dict lappend index $word $line
+        }
+    }
+
     set result [dict create]
     foreach name $names {
         if {![regexp {^\w+$} $name]} {
             error "bad result name \"$name\""
         }
-        set hits [lsearch -all -inline -regexp $lines "^\\s*[string tolower $name](\\s|=|\$)"]
+        set key [string tolower $name]
+        set hits [expr {[dict exists $index $key] ? [dict get $index $key] : {}}]
         if {[llength $hits] == 0} {
             error "no line for $name"
         }

@@ -19,13 +19,17 @@ ir_col4_c2mos, and it writes one library per corner into build/lib. The
 committed copies under lib/ are written by ``make update-lib``, which also
 writes the Verilog models from them.
 
-The characteriser writes each deck from a template in char/templates and runs
-it in a folder of its own under build/char/CELL/CORNER/, with one ngspice
-thread and a fixed random seed. One ngspice process spends about 6 s loading
-the models, so each process runs a whole table, or every bisection of one
-constraint table, in a ``.control`` loop. The processes share the cores
-through a pool whose size is a count (``make lib JOBS=N``, 2 by default).
-Each cell takes seven processes at each corner.
+Each cell at each corner is characterised by two ngspice processes, each in
+a run folder of its own under build/char/CELL/CORNER/. The first is a
+session (``char/session.tcl``) that keeps one ngspice open in pipe mode,
+loads the cell's bench once and runs the delay, constraint and pin tables
+in turn, each from a template in char/templates. The second is a deck of
+copies of the cell, one for each leakage state, which needs nodesets of its
+own. Loading the kit's models takes about 6 s, so each process loads them
+once. Every ngspice runs one thread with a fixed random seed, and the
+processes share the cores through a pool whose size is a count (``make lib
+JOBS=N``, 2 by default). A column's session starts after its slice's,
+because its constraint searches start from the slice's results.
 
 The corners are read from the locked limits file and are given below.
 
@@ -70,15 +74,21 @@ figures are defined below.
        0.04, 0.12, 0.4 and 1.2 ns and loads of 0.5, 2, 6, 15 and 40 fF. D
        moves with CLK low, half a clock phase before the edge. Each event has
        a window of its own, and Q must lie within 10% of its rail at the end
-       of every window.
+       of every window. The run at the first load also holds Q high over a
+       clock cycle for the clock energies, and the runs at the other loads
+       leave that cycle out.
    * - Setup, hold
      - The least offset between the 50% points of D and CLK at which Q takes
        the right value and its clock-to-Q stays within 1.1 times the settled
        value, for D rising and falling, at CLK and D transitions of 0.05 and
-       0.5 ns, with 2 fF on Q. The settled value is taken at the far end of a
-       search bracket of 1.5 ns on either side of the clock, where the cell
-       must work, and the near end must fail. The bracket is halved to 1 ps
-       within 14 iterations.
+       0.5 ns, with 2 fF on Q. The settled value is the clock-to-Q with D
+       moved 1.5 ns before the clock, at the far end of the search range of
+       1.5 ns on either side of it. It is taken once for each CLK transition
+       and each edge of Q, at the first D transition, and the hold tables
+       take it from the setup table whose Q moves the same way. Each run
+       clocks in the starting level with a 1 ns CLK pulse, moves D at least
+       1.5 ns later and reads Q 1 ns after the last edge. The search is
+       described in section 2.2.
    * - Pin capacitance
      - Charge taken from the input's source over a 0.1 ns edge, divided by
        VDD. D is taken with CLK low and with CLK high, and the greater is
@@ -127,6 +137,60 @@ output has its own load. The figures of a column follow from the rules below.
 The Liberty writes the column's D and Q as buses of type bus_4 with an
 ff_bank of four bits.
 
+2.2 Constraint search
+---------------------
+
+The search keeps the least offset at which the cell works and the greatest
+at which it fails, and it ends when the two lie within 1 ps. It reads the
+degradation of each run, the worst ratio of clock-to-Q to its settled value
+over the outputs. The excess of the degradation over 1 grows about
+exponentially towards the boundary, so each estimate of the boundary is a
+straight line through the logarithm of the excess of two runs. Runs whose
+excess is under 0.002 are not used for it, because there the simulator's
+noise dominates. An estimate that cannot be made, or that falls outside the
+bracket, gives way to halving, and so do three estimates in a row that do
+not halve the bracket. An estimate within 0.5 ps of an end is moved 1 ps
+from that end, so that a good estimate closes the bracket with the next run.
+
+Each point starts from a guess. The points of a table are taken in the
+order of its indices, and a point's guess is the points already found,
+extended along both indices, or along the data transition by the step that
+the partner table (setup rising for setup falling, hold rising for hold
+falling) took there. The first point of a table starts from the partner's,
+and the first point of the first table from 0 ps. A column's points start
+from its slice's same points, because its bits are copies of the slice.
+The probes first stay within 0.25 ns of the guess, stepping away from it by
+20 ps (50 ps at a table's first point, 1 ps at a column's), four times
+further at each step, and they widen to the ends of the full range only
+where that narrow bracket does not hold the boundary. A neighbour's slope
+of the logarithm of the excess gives the first estimate from a single run.
+
+The parameters are given below. A point that needs more runs than the
+limit stops the build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30
+
+   * - Parameter
+     - Value
+   * - Full range
+     - -1.5 to +1.5 ns
+   * - Tolerance
+     - 1 ps
+   * - Runs of one point, at most
+     - 20
+   * - Degradation at the boundary
+     - 1.1
+   * - Narrow bracket around the guess
+     - 0.25 ns on either side
+
+A point's value lies between its boundary and 1 ps above it, and which
+point in that interval it takes depends on the guesses. The guesses are
+fixed for a given set of cells, so ``make lib`` is repeatable, but a column
+characterised without its slice can differ from one characterised with it
+by up to 1 ps.
+
 ------------------------------------
 3. Checks that stop the build
 ------------------------------------
@@ -139,8 +203,10 @@ that names the run and its log. It stops on any of the conditions below.
   convergence.
 * An analysis ran at a temperature other than the corner's, or none ran.
 * A value is missing, printed twice, or not a number.
-* A bisection does not bracket, or its bracket is still wider than 1 ps after
-  14 iterations.
+* A search finds no failing offset, the far end of its range fails, or its
+  bracket is still wider than 1 ps after 20 runs.
+* A session cannot start ngspice, ngspice ends before a table is done, or a
+  reply holds a command that ngspice does not know.
 * Q had not settled at the end of a window, a leakage state was not kept, or
   a leakage or a charge has the wrong sign.
 * A table does not match its indices.

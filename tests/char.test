@@ -15,8 +15,8 @@ proc case {name} {
     return [file join $::cases $name]
 }
 
-# a printed bisection result of one table point
-proc bisection_values {args} {
+# a printed search result of one table point
+proc search_values {args} {
     set values [dict create \
         setup_rise_0_0             1.5e-10 \
         setup_rise_width_0_0       7.3e-13 \
@@ -122,8 +122,45 @@ test unknown-cell {a cell without pin roles fails} -body {
 
 test constraint-kind {an unknown constraint kind fails} -body {
     set corner [dict get [corners::read [case limits.toml]] tt]
-    decks::constraint x [cells::get ir_dffp_c2mos_1] $corner {} $char::plan recovery_rise
+    decks::probe [cells::get ir_dffp_c2mos_1] $corner $char::plan recovery_rise 5e-11 5e-11 0.0
 } -returnCodes error -result {unknown constraint kind recovery_rise}
+
+# lead and tail of a run, in ps, as the probe writes them
+proc reach {kind offset} {
+    set corner [dict get [corners::read [case limits.toml]] tt]
+    set text [decks::probe [cells::get ir_dffp_c2mos_1] $corner $char::plan $kind 5e-11 5e-11 $offset]
+    regexp -line {^let edge = .* \+ (\S+) \+ 1.5n$} $text -> lead
+    regexp -line {^let stop = tc \+ (\S+) \+ dramp} $text -> tail
+    return [list [expr {round($lead * 1e12)}] [expr {round($tail * 1e12)}]]
+}
+
+test probe-setup-reach {a setup run reaches as far before the clock as its offset} -body {
+    list [reach setup_rise 150e-12] [reach setup_fall -20e-12]
+} -result {{150 0} {0 20}}
+
+test probe-hold-reach {a hold run reaches as far after the clock as its offset} -body {
+    list [reach hold_rise 30e-12] [reach hold_fall -150e-12]
+} -result {{0 30} {150 0}}
+
+test probe-offset-exact {the offset is written so that ngspice reads the same double} -body {
+    set corner [dict get [corners::read [case limits.toml]] tt]
+    set offset [expr {1.0 / 3.0 * 1e-10}]
+    set text [decks::probe [cells::get ir_dffp_c2mos_1] $corner $char::plan setup_rise 5e-11 5e-11 $offset]
+    regexp -line {^let offset = (\S+)$} $text -> written
+    expr {$written == $offset}
+} -result 1
+
+test commands-comments {comment lines are left out, also where indented} -body {
+    decks::commands "* title\nlet a = 1\n    * the load is a cell\nprint a\n"
+} -result "let a = 1\nprint a\n"
+
+test set-load-kind {a load of another kind than the bench's fails} -body {
+    decks::set_load [cells::get ir_dffp_c2mos_1] {kind nand2} {kind capacitor value 2e-15}
+} -returnCodes error -match glob -result {a * load cannot be set on a bench built with a nand2 load}
+
+test set-load-column {every output of a column gets the load} -body {
+    split [string trim [decks::set_load [cells::get ir_col4_c2mos] {kind capacitor value 2e-15} {kind capacitor value 0}]] \n
+} -result {{alter cload_q0 = 0f} {alter cload_q1 = 0f} {alter cload_q2 = 0f} {alter cload_q3 = 0f}}
 
 # =============================================================================
 # Columns
@@ -160,10 +197,10 @@ test column-one-bit-load {one bit has one load and no sense source} -body {
         [string match {\**} [decks::sense [cells::get ir_dffp_c2mos_1]]]
 } -result {{cload q 0 2f} 1}
 
-test column-deck-sense {the column's delay deck feeds each data pin through its sense source} -body {
+test column-deck-sense {the column's bench feeds each data pin through its sense source} -body {
     set corner [dict get [corners::read [case limits.toml]] tt]
     set netlist [makeFile "* stand-in netlist" column.spice]
-    set text [decks::delay ir_col4_c2mos [cells::get ir_col4_c2mos] $corner [list $netlist] $char::plan]
+    set text [decks::bench ir_col4_c2mos [cells::get ir_col4_c2mos] $corner [list $netlist] $char::plan]
     regexp -all -line {^vsense_data[0-3] data[0-3] d 0$} $text
 } -result 4
 
@@ -171,10 +208,10 @@ test column-load-kind {an unknown load kind fails} -body {
     decks::load {kind resistor value 1e3} [cells::get ir_col4_c2mos]
 } -returnCodes error -result {unknown load kind resistor}
 
-test column-check-every-bit {a search step works only where every bit works} -body {
+test column-check-every-bit {a search run reports every bit's level and clock-to-Q} -body {
     set text [decks::constraint_check [cells::get ir_col4_c2mos] "qend > 0.9 * supply"]
-    list [regexp {let works = works_q0 \* works_q1 \* works_q2 \* works_q3} $text] \
-        [regexp {if qend_q3 > 0.9 \* supply} $text] [regexp -all {meas tran qlast_q} $text]
+    list [regexp {print good_q0 delay_q0 good_q1 delay_q1 good_q2 delay_q2 good_q3 delay_q3} $text] \
+        [regexp {if qend_q3 > 0.9 \* supply} $text] [regexp -all {meas tran m_qlast_q} $text]
 } -result {1 1 4}
 
 test column-check-one-bit {one bit keeps the plain names} -body {
@@ -196,11 +233,12 @@ test column-deck-filled {every placeholder of the column's decks is filled} -bod
     set corner [dict get [corners::read [case limits.toml]] tt]
     set cell [cells::get ir_col4_c2mos]
     set netlist [makeFile "* stand-in netlist" column.spice]
-    set texts [list [decks::delay ir_col4_c2mos $cell $corner [list $netlist] $char::plan] \
-        [decks::pins ir_col4_c2mos $cell $corner [list $netlist] $char::plan] \
-        [decks::leakage ir_col4_c2mos $cell $corner [list $netlist]]]
+    set texts [list [decks::bench ir_col4_c2mos $cell $corner [list $netlist] $char::plan] \
+        [decks::delay ir_col4_c2mos $cell $corner $char::plan] \
+        [decks::pins $cell $corner $char::plan] \
+        [decks::leakage ir_col4_c2mos $corner [list $netlist]]]
     foreach kind $char::constraints {
-        lappend texts [decks::constraint ir_col4_c2mos $cell $corner [list $netlist] $char::plan $kind]
+        lappend texts [decks::probe $cell $corner $char::plan $kind 5e-11 5e-10 -1e-10]
     }
     llength [lsearch -all -regexp $texts {@[A-Z_]+@}]
 } -result 0
@@ -208,47 +246,76 @@ test column-deck-filled {every placeholder of the column's decks is filled} -bod
 test column-leakage-levels {the leakage deck sets and prints every output} -body {
     set corner [dict get [corners::read [case limits.toml]] tt]
     set netlist [makeFile "* stand-in netlist" column.spice]
-    set text [decks::leakage ir_col4_c2mos [cells::get ir_col4_c2mos] $corner [list $netlist]]
+    set text [decks::leakage ir_col4_c2mos $corner [list $netlist]]
     list [regexp -all {print level_q[0-3]_clk} $text] [regexp {v\(q3_clk1_d0_q1\)=1.8} $text] \
         [regexp {v\(x_clk1_d0_q1.xbit3_mb\)=1.8} $text]
 } -result {32 1 1}
 
+test leakage-two-cells {a second cell's copies are named after its place, its results after its name} -body {
+    set corner [dict get [corners::read [case limits.toml]] tt]
+    set netlist [makeFile "* stand-in netlist" column.spice]
+    set text [decks::leakage {ir_dffp_c2mos_1 ir_col4_c2mos} $corner [list $netlist]]
+    list [regexp -line {^x_c1_clk0_d1_q0 } $text] [regexp -line {^x_clk0_d1_q0 } $text] \
+        [regexp -all -line {^echo @@cell } $text] [regexp -all -line {^vhold_} $text]
+} -result {1 1 2 2}
+
+test leakage-held-conflict {cells that hold an input at different levels fail} -body {
+    set corner [dict get [corners::read [case limits.toml]] tt]
+    set saved $cells::table
+    dict set cells::table ir_col4_c2mos held {SLEEP 1 SLEEPB 1}
+    decks::leakage {ir_dffp_c2mos_1 ir_col4_c2mos} $corner {}
+} -cleanup {
+    set cells::table $saved
+} -returnCodes error -result {cells of one leakage deck hold SLEEP at different levels}
+
+test section-found {a cell's section runs to the next marker} -body {
+    decks::section "op\n@@cell a\nx = 1\n@@cell b\nx = 2\n" a
+} -result "x = 1"
+
+test section-last {the last section runs to the end} -body {
+    decks::section "op\n@@cell a\nx = 1\n@@cell b\nx = 2\n" b
+} -result "x = 2\n"
+
+test section-missing {a cell without a section fails} -body {
+    decks::section "op\n@@cell a\nx = 1\n" c
+} -returnCodes error -result {the log has no results of c}
+
 # =============================================================================
-# Bisection
+# Printed searches
 # =============================================================================
 
-test bisection-converged {a closed bracket gives the passing end} -body {
-    measure::bisection [bisection_values] setup_rise 0 0 14 1e-12
+test boundary-converged {a closed bracket gives the passing end} -body {
+    measure::boundary [search_values] setup_rise 0 0 14 1e-12
 } -result 1.5e-10
 
-test bisection-at-tolerance {a bracket exactly at the tolerance passes} -body {
-    measure::bisection [bisection_values width 1e-12] setup_rise 0 0 14 1e-12
+test boundary-at-tolerance {a bracket exactly at the tolerance passes} -body {
+    measure::boundary [search_values width 1e-12] setup_rise 0 0 14 1e-12
 } -result 1.5e-10
 
-test bisection-open {a bracket just wider than the tolerance fails} -body {
-    measure::bisection [bisection_values width 1.01e-12 steps 14] setup_rise 0 0 14 1e-12
-} -returnCodes error -match glob -result {setup_rise_0_0 did not converge within 14 iterations*}
+test boundary-open {a bracket just wider than the tolerance fails} -body {
+    measure::boundary [search_values width 1.01e-12 steps 14] setup_rise 0 0 14 1e-12
+} -returnCodes error -match glob -result {setup_rise_0_0 did not converge within 14 runs*}
 
-test bisection-one-more {one iteration more than the limit fails} -body {
-    measure::bisection [bisection_values steps 15] setup_rise 0 0 14 1e-12
-} -returnCodes error -result {setup_rise_0_0 took 15 iterations, more than the limit of 14}
+test boundary-one-more {one run more than the limit fails} -body {
+    measure::boundary [search_values steps 15] setup_rise 0 0 14 1e-12
+} -returnCodes error -result {setup_rise_0_0 took 15 runs, more than the limit of 14}
 
-test bisection-far-end {a cell failing at the far end does not bracket} -body {
-    measure::bisection [bisection_values high_works 0] setup_rise 0 0 14 1e-12
+test boundary-far-end {a cell failing at the far end does not bracket} -body {
+    measure::boundary [search_values high_works 0] setup_rise 0 0 14 1e-12
 } -returnCodes error -match glob -result {*does not bracket: the cell fails at the far end*}
 
-test bisection-near-end {a cell working at the near end does not bracket} -body {
-    measure::bisection [bisection_values low_fails 0] setup_rise 0 0 14 1e-12
+test boundary-near-end {a cell working at the near end does not bracket} -body {
+    measure::boundary [search_values low_fails 0] setup_rise 0 0 14 1e-12
 } -returnCodes error -match glob -result {*does not bracket: the cell works at the near end*}
 
-test bisection-missing {a missing result fails} -body {
-    set values [bisection_values]
+test boundary-missing {a missing result fails} -body {
+    set values [search_values]
     dict unset values setup_rise_width_0_0
-    measure::bisection $values setup_rise 0 0 14 1e-12
+    measure::boundary $values setup_rise 0 0 14 1e-12
 } -returnCodes error -result {no result setup_rise_width_0_0}
 
-test bisection-garbled {a result that is no number fails} -body {
-    measure::bisection [bisection_values width 7.3e-13x] setup_rise 0 0 14 1e-12
+test boundary-garbled {a result that is no number fails} -body {
+    measure::boundary [search_values width 7.3e-13x] setup_rise 0 0 14 1e-12
 } -returnCodes error -match glob -result {result setup_rise_width_0_0 is not a number*}
 
 # =============================================================================
@@ -401,7 +468,8 @@ proc stand_in_run {script} {
     set handle [open [file join $folder deck.sp] w]
     puts $handle "* stand-in deck"
     close $handle
-    set jobs [list [dict create name cell/tt/delay folder $folder deck deck.sp kind delay]]
+    set jobs [list [dict create name cell/tt/delay folder $folder deck deck.sp \
+        logs {{cell/tt/delay ngspice.log {}}}]]
     set corners [corners::read [case limits.toml]]
     return [char::run $jobs 1 $corners [list sh [case $script]]]
 }
@@ -440,7 +508,8 @@ proc stand_in_pair {first second} {
         set handle [open [file join $folder deck.sp] w]
         puts $handle "* stand-in deck"
         close $handle
-        lappend jobs [dict create name cell/tt/$kind folder $folder deck deck.sp kind $kind]
+        lappend jobs [dict create name cell/tt/$kind folder $folder deck deck.sp \
+            logs [list [list cell/tt/$kind ngspice.log {}]]]
     }
     set dispatch [makeFile [join [list \
         {case $(basename $(pwd)) in} \
@@ -463,9 +532,151 @@ test run-no-simulator {a simulator that cannot start stops the build} -body {
 } -setup {
     proc stand_in_run_missing {} {
         set folder [makeDirectory run_missing]
-        set jobs [list [dict create name cell/tt/delay folder $folder deck deck.sp kind delay]]
+        set jobs [list [dict create name cell/tt/delay folder $folder deck deck.sp \
+            logs {{cell/tt/delay ngspice.log {}}}]]
         char::run $jobs 1 [corners::read [case limits.toml]] [list [case no_such_program]]
     }
 } -returnCodes error -match glob -result {cell/tt/delay failed with exit status -1*}
+
+# A session job runs its own command and leaves one log per table.
+proc stand_in_session {script} {
+    set folder [makeDirectory session_[file rootname $script]]
+    file delete -force {*}[glob -nocomplain -directory $folder *]
+    set job [dict create name cell/tt/tables folder $folder log worker.log \
+        command [list sh [case $script]] \
+        logs {{cell/tt/delay delay.log {}} {cell/tt/pins pins.log {}}}]
+    return [char::run [list $job] 1 [corners::read [case limits.toml]]]
+}
+
+test run-session {a session's tables are read from their own logs} -body {
+    set logs [stand_in_session session_clean.sh]
+    list [dict keys $logs] [ngspice::values [dict get $logs cell/tt/pins] charge]
+} -result {{cell/tt/delay cell/tt/pins} {charge 1.0000000e-15}}
+
+test run-session-failed {a failed session is reported with its last line} -body {
+    stand_in_session session_failed.sh
+} -returnCodes error -match glob -result {cell/tt/tables failed with exit status 1,*worker.log: session.tcl: setup_rise_0_1: the search took more than 20 runs}
+
+test run-sections {each cell of a shared deck reads its own section} -body {
+    set folder [makeDirectory run_sections]
+    set job [dict create name first/tt/leakage folder $folder deck deck.sp \
+        logs {{first/tt/leakage ngspice.log first} {second/tt/leakage ngspice.log second}}]
+    set logs [char::run [list $job] 1 [corners::read [case limits.toml]] [list sh [case sections.sh]]]
+    list [ngspice::values [dict get $logs first/tt/leakage] leakage] \
+        [ngspice::values [dict get $logs second/tt/leakage] leakage]
+} -result {{leakage 1.0000000e-10} {leakage 2.0000000e-10}}
+
+test run-section-missing {a cell missing from a shared deck's log fails} -body {
+    set folder [makeDirectory run_sections]
+    set job [dict create name first/tt/leakage folder $folder deck deck.sp \
+        logs {{third/tt/leakage ngspice.log third}}]
+    char::run [list $job] 1 [corners::read [case limits.toml]] [list sh [case sections.sh]]
+} -returnCodes error -match glob -result {third/tt/leakage: the log has no results of third in *}
+
+# =============================================================================
+# Jobs
+# =============================================================================
+
+test ordered-sessions-first {sessions of wider cells first, then leakage decks} -body {
+    set jobs [list \
+        [dict create name a/tt/leakage folder . logs {} deck deck.sp bits 1] \
+        [dict create name a/tt/tables folder . logs {} command true bits 1] \
+        [dict create name b/tt/leakage folder . logs {} deck deck.sp bits 4] \
+        [dict create name b/tt/tables folder . logs {} command true bits 4]]
+    lmap job [char::ordered $jobs] {dict get $job name}
+} -result {b/tt/tables a/tt/tables b/tt/leakage a/tt/leakage}
+
+test ordered-no-logs {a job without logs fails} -body {
+    char::ordered [list [dict create name a/tt/tables folder .]]
+} -returnCodes error -result {job "a/tt/tables" has no logs}
+
+test jobs-unknown-kind {a table kind that no session runs fails} -body {
+    char::jobs [makeDirectory jobs] ir_dffp_c2mos_1 tt {} {} $char::plan leakage
+} -returnCodes error -result {unknown table kind leakage}
+
+test seeds-column {a column's searches start from its bit's tables} -body {
+    lassign [char::seeds build/char ir_col4_c2mos tt {ir_dffp_c2mos_1 ir_col4_c2mos}] seeds after
+    list [dict keys $seeds] [file tail [dict get $seeds hold_fall]] $after
+} -result {{setup_rise setup_fall hold_rise hold_fall} hold_fall.log ir_dffp_c2mos_1/tt/tables}
+
+test seeds-alone {a column characterised without its bit has no seeds} -body {
+    char::seeds build/char ir_col4_c2mos tt {ir_col4_c2mos}
+} -result {{} {}}
+
+# =============================================================================
+# Pool and session
+# =============================================================================
+
+proc pool_jobs {names {after {}}} {
+    set jobs {}
+    foreach name $names {
+        set folder [makeDirectory pool_$name]
+        set job [dict create name $name folder $folder command [list sh -c "echo $name"]]
+        if {[dict exists $after $name]} {
+            dict set job after [dict get $after $name]
+        }
+        lappend jobs $job
+    }
+    return $jobs
+}
+
+test pool-after {a job waits for the jobs it names, whatever the queue order} -body {
+    set jobs [pool_jobs {second first} {second first}]
+    ngspice::pool $jobs 2
+    set times [ngspice::times]
+    expr {[lindex [dict get $times second] 0] >= [lindex [dict get $times first] 1]}
+} -result 1
+
+test pool-after-failed {a job whose named job failed never starts} -body {
+    set jobs [pool_jobs {first second} {second first}]
+    lset jobs 0 [dict replace [lindex $jobs 0] command {sh -c "exit 3"}]
+    ngspice::pool $jobs 2
+} -result {first 3}
+
+test pool-after-unknown {a job that waits for a job not in the pool fails} -body {
+    ngspice::pool [pool_jobs {first} {first nokit}] 1
+} -returnCodes error -result {job first waits for nokit, which is not in the pool}
+
+test pool-after-circle {jobs that wait for each other fail} -body {
+    ngspice::pool [pool_jobs {first second} {first second second first}] 2
+} -returnCodes error -result {2 jobs wait for jobs that never finish}
+
+proc stand_in_session_open {} {
+    set transcript [makeFile {} transcript.log]
+    return [ngspice::open_session $transcript [list [info nameofexecutable] [case pipe.tcl]]]
+}
+
+test session-reply {a block's reply ends at its marker} -body {
+    set session [stand_in_session_open]
+    set reply [ngspice::send session "source deck.sp\nprint x"]
+    ngspice::close_session session
+    split [string trim $reply] \n
+} -result {{Circuit: stand-in deck.sp} {x = 1.0000000e+00}}
+
+test session-problem {a reply that reports an error fails} -body {
+    set session [stand_in_session_open]
+    try {
+        ngspice::send session "fail"
+    } finally {
+        ngspice::close_session session
+    }
+} -returnCodes error -result {ngspice reported a problem: Error: stand-in failure}
+
+test session-ended {a simulator that ends before the marker fails} -body {
+    set session [stand_in_session_open]
+    ngspice::send session "print x\ndie"
+} -returnCodes error -result {ngspice ended before it finished "print x"}
+
+test session-transcript {every reply goes to the transcript} -body {
+    set session [stand_in_session_open]
+    ngspice::send session "print y"
+    ngspice::transcript session [makeFile {} second.log]
+    ngspice::note session "y_0_0 = 2.0000000e+00"
+    ngspice::close_session session
+    set handle [open [file join [temporaryDirectory] second.log]]
+    set text [read $handle]
+    close $handle
+    ngspice::values $text y_0_0
+} -result {y_0_0 2.0000000e+00}
 
 cleanupTests

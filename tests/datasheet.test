@@ -439,9 +439,9 @@ test results-steps-at-limit {a search of 14 iterations passes} -body {
     format %.4g [dict get $result setup_rise]
 } -result 1.479e-10
 
-test results-steps-past-limit {a search of 15 iterations fails} -body {
-    case_results {setup_rise {{setup_rise_steps_0_0 = 1.2000000e+01} {setup_rise_steps_0_0 = 1.5000000e+01}}}
-} -returnCodes error -result {setup_rise_0_0 took 1.5000000e+01 iterations, more than the limit of 14}
+test results-steps-past-limit {a search of 21 runs fails} -body {
+    case_results {setup_rise {{setup_rise_steps_0_0 = 1.2000000e+01} {setup_rise_steps_0_0 = 2.1000000e+01}}}
+} -returnCodes error -result {setup_rise_0_0 took 2.1000000e+01 runs, more than the limit of 20}
 
 test results-not-bracketed {a search whose far end fails stops the bench} -body {
     case_results {hold_fall {{hold_fall_high_works_0_0 = 1.0000000e+00} {hold_fall_high_works_0_0 = 0.0000000e+00}}}
@@ -449,7 +449,7 @@ test results-not-bracketed {a search whose far end fails stops the bench} -body 
 
 test results-not-converged {a bracket wider than 1 ps fails} -body {
     case_results {hold_rise {{hold_rise_width_0_0 = 7.3242188e-13} {hold_rise_width_0_0 = 1.0100000e-12}}}
-} -returnCodes error -match glob -result {hold_rise_0_0 did not converge within 14 iterations*}
+} -returnCodes error -match glob -result {hold_rise_0_0 did not converge within 20 runs*}
 
 test results-state-lost {a leakage state that was not kept fails} -body {
     case_results {leakage {{level_clk1_d1_q1 = 1.8000000e+00} {level_clk1_d1_q1 = 3.7004160e-07}}}
@@ -509,17 +509,21 @@ test ratio-garbled {a garbled delay fails} -body {
     datasheet::ratio [delays 1e-10 1e-10] [delays 1e-10 x]
 } -returnCodes error -result {clock_to_q_fall is "x", not a delay}
 
-test ordered-longest-first {constraint searches run before delay and leakage} -body {
-    set jobs {}
-    foreach kind {leakage delay hold_fall setup_rise} {
-        lappend jobs [dict create name a/tt/$kind kind $kind]
-    }
-    lmap job [char::ordered $jobs] {dict get $job kind}
-} -result {setup_rise hold_fall delay leakage}
-
-test ordered-unknown {a job of an unknown kind fails} -body {
-    char::ordered [list [dict create name a/tt/recovery kind recovery]]
-} -returnCodes error -result {1 jobs are of no known kind}
+test jobs-kinds {the bench's session runs the delay and constraint tables, a deck the leakage} -body {
+    set corner [dict get [corners::read [file join $root signoff retention.limits.toml]] tt]
+    set work $datasheet::work
+    set datasheet::work [file join [temporaryDirectory] datasheet_jobs]
+    set saved [info body char::netlist]
+    proc char::netlist {cell} {return [makeFile "* stand-in netlist" $cell.spice]}
+    set tables [datasheet::jobs ir_dffp_c2mos_1 tt $corner $datasheet::plan]
+    set leakage [datasheet::leakage_job {ir_dffp_c2mos_1 sky130_fd_sc_hd__dfxtp_1} tt $corner]
+    list [lmap entry [dict get [lindex $tables 0] logs] {lindex $entry 0}] \
+        [lmap entry [dict get $leakage logs] {lindex $entry 2}]
+} -cleanup {
+    proc char::netlist {cell} $saved
+    file delete -force $datasheet::work
+    set datasheet::work $work
+} -result {{ir_dffp_c2mos_1/tt/delay ir_dffp_c2mos_1/tt/setup_rise ir_dffp_c2mos_1/tt/setup_fall ir_dffp_c2mos_1/tt/hold_rise ir_dffp_c2mos_1/tt/hold_fall} {ir_dffp_c2mos_1 sky130_fd_sc_hd__dfxtp_1}}
 
 # =============================================================================
 # Document

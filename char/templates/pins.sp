@@ -2,19 +2,10 @@
 * pins.sp   input capacitance as charge over swing
 * -----------------------------------------------------------------------------
 
-vclk  clk  0  pwl(0 0 1n 0)
-vd    d    0  pwl(0 0 1n 0)
-xdut  @DUT@
-@SENSE@
-
 * Every edge has a window of one phase to itself. D is moved with the clock
 * low and again with it high, and CLK with D equal to the stored value. Each
 * data pin of a column is fed through a sense source of its own. Held
 * inputs leave their level and return after the clock and data edges.
-.control
-set num_threads=1
-set rndseed=1
-set numdgt=7
 let supply = @VDD@
 let ramp = @SLEW@ / 0.6
 let phase = @PHASE@ + ramp
@@ -50,6 +41,4 @@ print charge_clk_rise charge_clk_fall
 @HELD_MEASURES@
 @HELD_PRINTS@
 @OUTPUT_MEASURES@
-.endc
-
-.end
+destroy all
