@@ -122,8 +122,9 @@ output has its own load. The figures of a column follow from the rules below.
    * - Clock-to-Q
      - One table for each output, from the same run.
    * - Setup, hold
-     - One bisection for all four bits, in which an offset works only where
-       every bit works. Every D bit carries the same table.
+     - One search for all four bits, in which an offset works only where
+       every bit works, starting from the slice's same point. Every D bit
+       carries the same table.
    * - Pin capacitance
      - Each D bit is fed through a 0 V sense source of its own, so its charge
        is its own. CLK carries the whole column.
@@ -149,8 +150,11 @@ straight line through the logarithm of the excess of two runs. Runs whose
 excess is under 0.002 are not used for it, because there the simulator's
 noise dominates. An estimate that cannot be made, or that falls outside the
 bracket, gives way to halving, and so do three estimates in a row that do
-not halve the bracket. An estimate within 0.5 ps of an end is moved 1 ps
-from that end, so that a good estimate closes the bracket with the next run.
+not halve the bracket. After two estimates that fell on the same side of
+the boundary, the next run goes past the estimate by the last step. An
+estimate within 0.5 ps of an end is moved to 0.99 ps from that end, and a
+bracket under 2 ps is halved, so that a good estimate closes the bracket
+with the next run.
 
 Each point starts from a guess. The points of a table are taken in the
 order of its indices, and a point's guess is the points already found,
@@ -265,9 +269,9 @@ number of bits and a swap of the edges, which differ by a factor of about
 -------------------------
 
 The figures of ir_dffp_c2mos_1 below are read from the committed libraries,
-which ``make lib`` wrote on 2026-12-20 with ngspice-45. Clock-to-Q is
-interpolated at a 0.12 ns CLK transition and 6 fF, and setup and hold are the
-entries at 0.05 ns on both pins.
+which ``make lib`` wrote on 2026-12-20 with ngspice-45 at commit 25762b4.
+Clock-to-Q is interpolated at a 0.12 ns CLK transition and 6 fF, and setup
+and hold are the entries at 0.05 ns on both pins.
 
 .. list-table::
    :header-rows: 1
@@ -283,11 +287,11 @@ entries at 0.05 ns on both pins.
      - 290 ps
      - 430 ps
    * - Setup, D rising and falling
-     - 148 ps, 174 ps
-     - 247 ps, 231 ps
+     - 149 ps, 173 ps
+     - 246 ps, 231 ps
    * - Hold, D rising and falling
      - -40 ps, -152 ps
-     - -74 ps, -196 ps
+     - -73 ps, -195 ps
    * - Capacitance of D and CLK
      - 2.20 fF, 7.79 fF
      - 2.19 fF, 7.80 fF
@@ -317,11 +321,11 @@ ones.
      - 289 ps
      - 429 ps
    * - Setup, D rising and falling
-     - 148 ps, 174 ps
+     - 148 ps, 173 ps
      - 246 ps, 231 ps
    * - Hold, D rising and falling
-     - -40 ps, -151 ps
-     - -74 ps, -195 ps
+     - -39 ps, -151 ps
+     - -73 ps, -194 ps
    * - Capacitance of each D bit and of CLK
      - 2.18 fF, 30.9 fF
      - 2.17 fF, 31.0 fF
@@ -333,8 +337,297 @@ ones.
 7. Run time
 -----------
 
-On 2 cores (``taskset -c 0,1``), the char stage of CI, which extracts the
-netlists and characterises ir_dffp_c2mos_1 and ir_col4_c2mos at both
-corners, took 307 s on a clean clone of commit a15e4f9. The column takes
-about three quarters of it. The budget is 15 minutes on 2 cores for every
-cell of the first release at both corners.
+7.1 Profile of the characteriser before this change
+---------------------------------------------------
+
+The characteriser of commit d0f53e4 ran every table of a cell and corner in
+an ngspice process of its own, 28 processes for the baseline slice and its
+column at both corners, two at a time. The profile below is of one ``make
+lib`` of that commit on 2 cores (``taskset -c 0,1``) with an empty HOME,
+started at 2026-12-20T15:34Z, which took 431 s. Each process's wall time
+was recorded by a wrapper around ngspice. The model-load time is that of a
+copy of each deck that loads its circuit and stops, run two at a time on the
+same cores after that run, because the run itself does not report it. A
+constraint process ran 14 transients for each of its 4 points, 56 in all.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 14 24 24
+
+   * - Cell
+     - Table
+     - Runs
+     - Load, tt / ss_hot (s)
+     - Wall, tt / ss_hot (s)
+   * - ir_dffp_c2mos_1
+     - setup_rise
+     - 56
+     - 6.8 / 5.6
+     - 15.9 / 16.6
+   * - ir_dffp_c2mos_1
+     - setup_fall
+     - 56
+     - 5.1 / 5.1
+     - 14.7 / 16.0
+   * - ir_dffp_c2mos_1
+     - hold_rise
+     - 56
+     - 5.3 / 5.2
+     - 22.5 / 21.8
+   * - ir_dffp_c2mos_1
+     - hold_fall
+     - 56
+     - 6.5 / 5.6
+     - 18.5 / 19.5
+   * - ir_dffp_c2mos_1
+     - delay
+     - 25
+     - 5.3 / 4.8
+     - 19.1 / 19.3
+   * - ir_dffp_c2mos_1
+     - pins
+     - 1
+     - 6.1 / 5.6
+     - 5.3 / 5.3
+   * - ir_dffp_c2mos_1
+     - leakage
+     - 1 operating point
+     - 6.7 / 6.4
+     - 5.5 / 6.9
+   * - ir_col4_c2mos
+     - setup_rise
+     - 56
+     - 5.2 / 6.2
+     - 51.5 / 51.6
+   * - ir_col4_c2mos
+     - setup_fall
+     - 56
+     - 5.2 / 5.6
+     - 52.2 / 65.2
+   * - ir_col4_c2mos
+     - hold_rise
+     - 56
+     - 5.6 / 5.6
+     - 68.4 / 64.9
+   * - ir_col4_c2mos
+     - hold_fall
+     - 56
+     - 6.4 / 6.3
+     - 61.2 / 59.3
+   * - ir_col4_c2mos
+     - delay
+     - 25
+     - 6.4 / 6.0
+     - 62.0 / 53.5
+   * - ir_col4_c2mos
+     - pins
+     - 1
+     - 6.8 / 6.1
+     - 6.7 / 7.2
+   * - ir_col4_c2mos
+     - leakage
+     - 1 operating point
+     - 15.2 / 13.6
+     - 15.9 / 17.2
+
+The processes took 844 core-seconds, of which about 180 were spent loading
+models. The constraint tables took 70% of them (586 core-seconds in 448
+transients), and the column 75%. A column's run costs about four times a
+slice's, because the column holds four times the transistors.
+
+7.2 Profile of the characteriser now
+------------------------------------
+
+Each cell and corner now takes one session for its delay, constraint and pin
+tables and one deck for its leakage states. ``make lib`` writes the profile
+of its own run to build/char/profile.csv, with each session's time per table
+and number of transients. The profile below is of the run of commit 569053f at 2026-12-20T17:07Z on 2
+cores (``taskset -c 0,1``) with an empty HOME, the third pair of section
+7.3, in which ``make lib`` took 138 s. The session's load includes starting
+ngspice and reading the bench, and a leakage deck's time is its whole run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 14 24 24
+
+   * - Cell
+     - Table
+     - Runs
+     - Process
+     - Time, tt / ss_hot (s)
+   * - ir_dffp_c2mos_1
+     - load
+     - none
+     - session
+     - 4.8 / 4.9
+   * - ir_dffp_c2mos_1
+     - delay
+     - 25 / 25
+     - session
+     - 7.2 / 7.4
+   * - ir_dffp_c2mos_1
+     - setup_rise
+     - 24 / 26
+     - session
+     - 1.9 / 2.8
+   * - ir_dffp_c2mos_1
+     - setup_fall
+     - 32 / 26
+     - session
+     - 3.1 / 2.5
+   * - ir_dffp_c2mos_1
+     - hold_rise
+     - 28 / 26
+     - session
+     - 2.9 / 2.9
+   * - ir_dffp_c2mos_1
+     - hold_fall
+     - 27 / 24
+     - session
+     - 3.8 / 2.6
+   * - ir_dffp_c2mos_1
+     - pins
+     - 1 / 1
+     - session
+     - 0.3 / 0.4
+   * - ir_dffp_c2mos_1
+     - leakage
+     - 1 operating point
+     - deck
+     - 5.7 / 6.4
+   * - ir_col4_c2mos
+     - load
+     - none
+     - session
+     - 5.5 / 6.0
+   * - ir_col4_c2mos
+     - delay
+     - 25 / 25
+     - session
+     - 49.0 / 48.3
+   * - ir_col4_c2mos
+     - setup_rise
+     - 12 / 11
+     - session
+     - 6.8 / 6.8
+   * - ir_col4_c2mos
+     - setup_fall
+     - 13 / 13
+     - session
+     - 8.2 / 7.7
+   * - ir_col4_c2mos
+     - hold_rise
+     - 9 / 8
+     - session
+     - 5.1 / 4.5
+   * - ir_col4_c2mos
+     - hold_fall
+     - 10 / 10
+     - session
+     - 7.3 / 7.0
+   * - ir_col4_c2mos
+     - pins
+     - 1 / 1
+     - session
+     - 2.1 / 1.5
+   * - ir_col4_c2mos
+     - leakage
+     - 1 operating point
+     - deck
+     - 17.3 / 19.1
+
+The processes took 263 core-seconds, of which about 45 were spent loading
+models. A slice's constraint point now takes 6.6 runs on average and a
+column's 2.7, where each took 14 before, and the 448 constraint transients
+of each corner became 155 at tt and 144 at ss_hot. The column's delay table, 97 core-seconds, is now
+the largest part. ngspice's time to expand a deck grows faster than the
+number of transistors in it, so the column's eight leakage copies take three
+times the slice's.
+
+7.3 Before and after
+--------------------
+
+``make lib`` was run on clean clones of commit d0f53e4 (before) and commit
+569053f (after) on 2 cores (``taskset -c 0,1``) with an empty HOME, in
+turn, four times each, on 2026-12-20. Commit 569053f writes the same
+libraries as commit 25762b4, whose constraint runs are 0.4 ns and half a D
+ramp longer. The times are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 20 22 22 24
+
+   * - Pair
+     - After, commit
+     - Before (s)
+     - After (s)
+     - After over before
+   * - 1
+     - 25762b4
+     - 419
+     - 129
+     - 0.31
+   * - 2
+     - 25762b4
+     - 409
+     - 154
+     - 0.38
+   * - 3
+     - 569053f
+     - 318
+     - 138
+     - 0.43
+   * - 4
+     - 569053f
+     - 382
+     - 127
+     - 0.33
+
+The same run of the same commit took between 318 and 431 s on this
+machine, so a single pair can show a ratio from about 0.3 to 0.45. Over the
+four pairs the after runs took 137 s and the before runs 382 s on average, a
+ratio of 0.36, which misses the third set for this change. Every after run
+met the 2.7 minutes (162 s). The miss is listed in signoff/pending.
+
+7.4 Tables against those of the earlier characteriser
+-----------------------------------------------------
+
+The simulator's options, the table indices, the benches of the delay, pin
+and leakage tables and the definitions of section 2 are those of commit
+d0f53e4, except where given below. The libraries that the two
+characterisers write from the same extracted netlists differ as follows.
+Every other value is equal to the last printed digit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 20 54
+
+   * - Tables
+     - Largest change
+     - Cause
+   * - Setup and hold
+     - 1.04 ps (ss_hot, hold_fall of ir_dffp_c2mos_1)
+     - A value lies within 1 ps above the boundary in both, at a point that
+       depends on the runs that the search made.
+   * - CLK rise_power
+     - 0.14 fJ on -2.7 fJ (5%), ir_dffp_c2mos_1 at tt
+     - The first run of each CLK transition after the first now follows a
+       shorter run. The operating point at the start of a run depends on the
+       run before it in the same ngspice, and this entry, a small
+       difference of large currents, moves with it.
+   * - Q rise_power and fall_power
+     - 0.14 fJ (0.9%)
+     - Each Q entry has the CLK rise_power of its row taken off, and the
+       runs at loads above the first, which leave out the cycle that holds
+       Q high, move the Q falling energy by up to 0.04 fJ more.
+   * - cell_fall, fall_transition
+     - 0.03 ps
+     - Q falls after a shorter history in the runs at loads above the first.
+   * - SLEEPB capacitance
+     - 0.6% (2.8 aF)
+     - The pin run is made in the session's circuit, whose output loads are
+       set to 0 F for it, where the earlier deck had no load on Q. The
+       simulator then takes other time steps.
+
+signoff's liberty, arcs and rebuilt checks pass on the new libraries as on
+the old, the column's D energies aside (section 5).

@@ -65,7 +65,8 @@ other bench, fault, test and study named below is planned.
 
 The findings of Design review of the plan and the fixes now in the plan are
 given in the table below. DR1 to DR10 came before design work, DR11 to DR16
-from the review of the first landing.
+from the review of the first landing, and DR19 from the review of the
+budgets after the third landing.
 
 .. list-table::
    :header-rows: 1
@@ -171,10 +172,9 @@ from the review of the first landing.
        multi-corner margin study are committed studies whose code CI tests
        (the plan, sections 8.2 and 8.4).
      - Existing: the CI stage-time table under ``taskset -c 0,1``, and a
-       characteriser that runs seven processes for each cell and corner. The
-       baseline at both corners took 111 s on 2 cores (Characterisation,
-       section 6). Planned: stage times at every later cell, against the
-       plan, section 11.
+       characteriser that runs two processes for each cell and corner
+       (DR19). Planned: stage times at every later cell, against the plan,
+       section 11.
    * - DR8
      - With one common slice width the header-gated slice has the area of the
        sleep-embedded one, so separate goals of 2.5 and 2 times dfxtp_1 hold
@@ -287,6 +287,23 @@ from the review of the first landing.
      - Existing: signoff's area goal for ir_dffp_c2mos_1 (50.048 um2) and
        the column's area figure (200.192 um2, equal to its boundary). Planned:
        the area goals of the other slices.
+   * - DR19
+     - Halving a 300 ps bracket to 1 ps takes nine runs and the bracket's
+       ends two more, eleven for each constraint point, and a column's run
+       costs about three times a slice's. The seven cells of the first
+       release then take about 1,200 core-seconds per corner, 20 minutes on
+       2 cores against 15, and a 5-minute target for the baseline pair
+       projects to about 27 minutes for the release.
+     - High
+     - Each cell and corner loads the models once, in a session that runs
+       the delay, constraint and pin tables, beside one deck of leakage
+       states. The constraint search interpolates on the clock-to-Q
+       degradation and starts each point from the nearest one found, a
+       column's from its slice's. The baseline pair is held to 2.7 minutes
+       and to a third of its time before the change (the plan, section 11).
+     - Existing: the search's tests, the before and after pair of ``make
+       lib`` with its profile (Characterisation, section 7), the projection
+       in the README's stage table, and the CI run on a clean clone.
 
 -----------------------------------------------------
 3. Findings from reading the plan and specification

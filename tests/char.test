@@ -130,7 +130,7 @@ proc reach {kind offset} {
     set corner [dict get [corners::read [case limits.toml]] tt]
     set text [decks::probe [cells::get ir_dffp_c2mos_1] $corner $char::plan $kind 5e-11 5e-11 $offset]
     regexp -line {^let edge = .* \+ (\S+) \+ 1.5n$} $text -> lead
-    regexp -line {^let stop = tc \+ (\S+) \+ dramp} $text -> tail
+    regexp -line {^let stop = tc \+ (\S+) \+ 0.5 \* dramp} $text -> tail
     return [list [expr {round($lead * 1e12)}] [expr {round($tail * 1e12)}]]
 }
 

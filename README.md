@@ -114,7 +114,7 @@ The folders hold the items below.
 | cells/CELL/ | Layout (.mag), hand-written schematic (.cdl) and Verilog model (.v) |
 | magic/ | Drawing scripts, the batch scripts that write GDS and LEF, and the frame's keep-out check |
 | benches/ | ngspice decks and their runners, and the column's data energy check |
-| char/ | Characteriser, deck templates, Liberty writer and reader, specify writer, hand-written model functions (char/models) |
+| char/ | Characteriser, table sessions, constraint search, deck templates, Liberty writer and reader, specify writer, hand-written model functions (char/models) |
 | block/ | The routed block: accumulator RTL, SDC, flow settings, column placement, tap, grid and grid repair scripts |
 | lef/, lib/ | Committed LEF and Liberty views |
 | doc/ | Frame, characterisation, design review and bench results |
@@ -125,10 +125,10 @@ The folders hold the items below.
 ## 8. CI time
 
 The stage times below were measured on 2 cores with `taskset -c 0,1 .ci/run`
-on a clean clone of commit a15e4f9, with an empty HOME, on 2026-12-20. The
-budget for the whole of CI is 60 minutes on 2 cores. Of it, 15 minutes is
-the characterisation of every cell of the first release at both corners, and
-10 minutes is the block flow.
+on a clean clone of commit a15e4f9, with an empty HOME, on 2026-12-20.
+The budget for the whole of CI is 60 minutes on 2 cores. Of it, 15 minutes
+is the characterisation of every cell of the first release at both corners,
+25 minutes the sign-off and 8 minutes the block flow.
 
 | Stage | Wall time |
 | --- | --- |
@@ -140,7 +140,45 @@ the characterisation of every cell of the first release at both corners, and
 | signoff (`signoff run signoff/retention.toml`, the fault's flow run included) | 146 s |
 | Whole of `.ci/run` | 544 s |
 
+`make lib` for the two cells took 382 s on commit d0f53e4 and 137 s on
+commit 569053f, on average over four pairs run in turn on the same cores
+(Characterisation, section 7.3). The average misses the third that the
+change was held to, and the miss is listed in signoff/pending.
+
 The device probe (`make probe`) and the datasheet bench (`make datasheet`) are
 not part of CI. On commit 90aca65 and 2 cores the probe took 19 s with its
 default pool of 2 ngspice processes. The datasheet bench run of
 2026-12-20T12:04Z took 53 s with `JOBS=4` on the 8-core host.
+
+### 8.1 Projection for the first release
+
+The projection below estimates `make lib` for the seven characterised cells
+of the first release from the profile of the run of commit 569053f at
+2026-12-20T17:07Z (Characterisation, section 7.2). The cost of a run is
+taken to grow with the cell's transistors, counted from the plan's circuits
+as 50 for the sleep-embedded slice, 40 for the header-gated slice and 30 for
+the buffer, and a column holds four slices and the buffer. A retaining cell
+has twice the baseline's constraint tables, with the SLEEP or A constraints
+beside setup and hold, at the baseline's runs per point, twice its pin run
+for the five sleep tracks, and sixteen leakage states. The buffer has a
+delay table from A and no constraints. A leakage deck takes the 6 s load and
+an expansion time that grows as the 1.67th power of its transistors, fitted
+to the slice's and the column's decks, and a retaining column's states are
+split over eight decks. The table gives core-seconds per corner.
+
+| Cell | Transistors | Load | Delay | Constraints | Pins | Leakage | Per corner |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| ir_dffp_c2mos_1, measured | 22 | 4.8 | 7.3 (25 runs) | 11.2 (106 runs) | 0.3 | 6.1 | 30 |
+| ir_col4_c2mos, measured | 88 | 5.8 | 48.6 (25 runs) | 26.7 (43 runs) | 1.8 | 18.2 | 101 |
+| ir_dffp_sleep_1 | 50 | 4.8 | 16.6 | 51.1 (212 runs) | 1.6 | 20.9 | 95 |
+| ir_dffp_header_1 | 40 | 4.8 | 13.3 | 40.9 (212 runs) | 1.3 | 16.3 | 77 |
+| ir_sleepbuf_1 | 30 | 4.8 | 10.0 | none | 0.5 | 6.2 | 22 |
+| ir_col4_sleep | 230 | 5.8 | 127.2 | 139.6 (86 runs) | 9.4 | 95.4 | 377 |
+| ir_col4_header | 190 | 5.8 | 105.0 | 115.3 (86 runs) | 7.8 | 82.4 | 316 |
+| All seven | | | | | | | 1,018 |
+
+Both corners take 2,035 core-seconds, 17.0 minutes on 2 cores, against the
+15 minutes of the budget. The two retaining columns take 68% of it: their
+delay tables 23%, their constraint tables 25% and their leakage decks 17%.
+These tables hold the projection back, and the miss is listed in
+signoff/pending.
