@@ -147,7 +147,7 @@ proc decks::commands {text} {
 # needs another load than the bench's kind is refused.
 proc decks::set_load {cell bench_load load} {
     if {[dict get $load kind] ne [dict get $bench_load kind]} {
-        error "a $load load cannot be set on a bench built with a [dict get $bench_load kind] load"
+        error "a [dict get $load kind] load cannot be set on a bench built with a [dict get $bench_load kind] load"
     }
     if {[dict get $load kind] ne "capacitor"} {
         return {}

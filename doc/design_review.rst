@@ -56,8 +56,9 @@ The existing items are the device off-current probe (bench leakage_probe,
 tabled in Device off current), the CI stage-time table, signoff's area goal
 for ir_dffp_c2mos_1 with the area figures of the columns, signoff's lef and
 rebuilt checks, the side-by-side pair ir_col4x2_c2mos under DRC and LVS, the
-frame's keep-out test, and the signoff run in CI with its pending list. Every
-other bench, fault, test and study named below is planned.
+frame's keep-out test, the constraint search's tests, the characterisation
+profile with its pairs of runs, and the signoff run in CI with its pending
+list. Every other bench, fault, test and study named below is planned.
 
 ---------------------------------
 2. Findings of the design reviews

@@ -156,7 +156,7 @@ test commands-comments {comment lines are left out, also where indented} -body {
 
 test set-load-kind {a load of another kind than the bench's fails} -body {
     decks::set_load [cells::get ir_dffp_c2mos_1] {kind nand2} {kind capacitor value 2e-15}
-} -returnCodes error -match glob -result {a * load cannot be set on a bench built with a nand2 load}
+} -returnCodes error -result {a capacitor load cannot be set on a bench built with a nand2 load}
 
 test set-load-column {every output of a column gets the load} -body {
     split [string trim [decks::set_load [cells::get ir_col4_c2mos] {kind capacitor value 2e-15} {kind capacitor value 0}]] \n

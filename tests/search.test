@@ -275,7 +275,7 @@ test guess-none {a first point with nothing known has no guess} -body {
 } -result {}
 
 test seed-table-missing {a seed log without a point fails} -body {
-    session::seed_table [file join $cases seed_short.log] setup_rise \
+    session::seed_table [file join $cases seed_short.out] setup_rise \
         {clock_slews {5e-11 5e-10} data_slews {5e-11 5e-10}}
 } -returnCodes error -result {no line for setup_rise_1_1}
 
