@@ -8,9 +8,10 @@ foreach part {ngspice corners cells decks measure liberty} {
 }
 
 namespace eval char {
-    # Table indices in s and F. The constraint searches start from the
-    # nearest point already found and stop within the tolerance, and every
-    # run counts against the limit.
+    # Table indices in s and F. A constraint run holds its first clock pulse
+    # for capture, waits gap before the tested edge and ends settle after
+    # it. The searches start from the nearest point already found and stop
+    # within the tolerance, and every run counts against the limit.
     variable plan [dict create \
         slews           {1e-11 4e-11 1.2e-10 4e-10 1.2e-9} \
         loads           {5e-16 2e-15 6e-15 1.5e-14 4e-14} \

@@ -94,8 +94,8 @@ proc ngspice::Needs {job} {
     return [expr {[dict exists $job after] ? [dict get $job after] : {}}]
 }
 
-# Starts queued jobs, first in queue order, whose jobs before them have
-# finished cleanly, until the pool is full.
+# Starts queued jobs in queue order, skipping those that wait for a job not
+# yet finished cleanly, until the pool is full.
 proc ngspice::Fill {program size} {
     variable queue
     variable running

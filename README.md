@@ -125,20 +125,22 @@ The folders hold the items below.
 ## 8. CI time
 
 The stage times below were measured on 2 cores with `taskset -c 0,1 .ci/run`
-on a clean clone of commit a15e4f9, with an empty HOME, on 2026-12-20.
+on a clean clone of commit 31776c5, with an empty HOME, on 2026-12-20T17:29Z.
 The budget for the whole of CI is 60 minutes on 2 cores. Of it, 15 minutes
 is the characterisation of every cell of the first release at both corners,
-25 minutes the sign-off and 8 minutes the block flow.
+25 minutes the sign-off and 8 minutes the block flow. The last row is the
+projection of section 8.1.
 
 | Stage | Wall time |
 | --- | --- |
-| tests (`make test`) | 7 s |
-| views (`make views`, drawing and Verilog included) | 4 s |
-| char (`make lib`, extraction included, ir_dffp_c2mos_1 and ir_col4_c2mos at both corners) | 307 s |
-| energy (`make column-energy`) | 7 s |
-| block (`make block`) | 74 s |
-| signoff (`signoff run signoff/retention.toml`, the fault's flow run included) | 146 s |
-| Whole of `.ci/run` | 544 s |
+| tests (`make test`) | 9 s |
+| views (`make views`, drawing and Verilog included) | 3 s |
+| char (`make lib`, extraction included, ir_dffp_c2mos_1 and ir_col4_c2mos at both corners) | 124 s |
+| energy (`make column-energy`) | 8 s |
+| block (`make block`) | 86 s |
+| signoff (`signoff run signoff/retention.toml`, the fault's flow run included) | 186 s |
+| Whole of `.ci/run` | 416 s |
+| char projected for the seven cells of the first release | 1,018 s, over the 900 s of the budget |
 
 `make lib` for the two cells took 382 s on commit d0f53e4 and 137 s on
 commit 569053f, on average over four pairs run in turn on the same cores
