@@ -343,15 +343,21 @@ proc ngspice::temperatures {text} {
     return $found
 }
 
-# Text of the log of a finished run, refusing one that reports a problem.
-proc ngspice::clean_log {path} {
+# Whole text of a file that a run reads or wrote, named by what it holds in
+# the message where it cannot be read.
+proc ngspice::read_text {path what} {
     if {![file readable $path]} {
-        error "no ngspice log at $path"
+        error "no $what at $path"
     }
     set handle [open $path]
     set text [read $handle]
     close $handle
+    return $text
+}
 
+# Text of the log of a finished run, refusing one that reports a problem.
+proc ngspice::clean_log {path} {
+    set text [read_text $path "ngspice log"]
     set found [problems $text]
     if {[llength $found] > 0} {
         error "ngspice reported a problem in $path: [lindex $found 0]"

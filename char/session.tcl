@@ -26,12 +26,7 @@ namespace eval session {
 # program, and seeds, a dict from constraint kind to the log of the same
 # table of another cell, whose points start this cell's searches.
 proc session::read_job {path} {
-    if {![file readable $path]} {
-        error "no job file at $path"
-    }
-    set handle [open $path]
-    set job [read $handle]
-    close $handle
+    set job [ngspice::read_text $path "job file"]
     if {[catch {dict size $job}]} {
         error "$path does not hold a dict"
     }
@@ -171,11 +166,10 @@ proc session::constraint_table {sessionName cell corner plan kind seed partner r
     return [dict create found $found lines $lines runs $runs references $references]
 }
 
-# Points of a table printed by another run, keyed I,J.
+# Points of a table printed by another cell's session, keyed I,J, from a
+# log that must be clean.
 proc session::seed_table {path kind plan} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [ngspice::clean_log $path]
     set names {}
     set keys {}
     for {set i 0} {$i < [llength [dict get $plan clock_slews]]} {incr i} {

@@ -279,6 +279,16 @@ test seed-table-missing {a seed log without a point fails} -body {
         {clock_slews {5e-11 5e-10} data_slews {5e-11 5e-10}}
 } -returnCodes error -result {no line for setup_rise_1_1}
 
+test seed-table-absent {a seed log that is not there fails} -body {
+    session::seed_table [file join $cases no_such_seed.out] setup_rise \
+        {clock_slews {5e-11 5e-10} data_slews {5e-11 5e-10}}
+} -returnCodes error -match glob -result {no ngspice log at *no_such_seed.out}
+
+test seed-table-problem {a seed log that reports a problem fails} -body {
+    session::seed_table [makeFile "setup_rise_0_0 = 1.0e-10\nError: no convergence" seed_bad.out] setup_rise \
+        {clock_slews {5e-11} data_slews {5e-11}}
+} -returnCodes error -match glob -result {ngspice reported a problem in *seed_bad.out*}
+
 # =============================================================================
 # Job files
 # =============================================================================
