@@ -21,7 +21,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG   := signoff/retention.toml
 
 .PHONY: all views mag lef gds extract lib verilog update-mag update-views \
-        update-lib probe datasheet column-energy signoff test clean
+        update-lib probe datasheet column-energy signoff test test-models clean
 
 all: views lib signoff
 
@@ -116,7 +116,7 @@ update-lib: lib
 # -----------------------------------------------------------------------------
 
 probe:
-	tclsh benches/leakage_probe.tcl
+	tclsh benches/leakage_probe.tcl -jobs $(JOBS)
 
 datasheet: extract
 	tclsh benches/datasheet.tcl -jobs $(JOBS)
@@ -134,6 +134,10 @@ signoff: views lib block
 
 test:
 	tclsh tests/all.tcl
+
+# the cell models in Icarus Verilog, which the model faults run
+test-models:
+	tclsh tests/all.tcl models.test
 
 clean:
 	rm -rf build

@@ -184,16 +184,49 @@ proc specify::block {values indent {clock CLK} {data D} {output Q}} {
     return [bits_block [list [list $data $output $values]] $indent $clock]
 }
 
-proc specify::bits_block {bits indent clock} {
-    set lines [list "${indent}specify"]
-    foreach bit $bits {
-        lassign $bit data output values
-        lappend lines "${indent}    (posedge $clock => ($output +: $data)) = ([ns [dict get $values rise]], [ns [dict get $values fall]]);"
+# name of a pin without its bit index
+proc specify::bus {pin} {
+    regsub {\[\d+\]$} $pin "" name
+    return $name
+}
+
+# Each bit of a bus has a notifier of its own, so that a violation makes
+# only that bit unknown.
+proc specify::notifier {pin} {
+    if {[regexp {\[(\d+)\]$} $pin -> bit]} {
+        return notifier_$bit
     }
+    return notifier
+}
+
+# A column's bits share one full path from the clock to the whole output bus,
+# because Icarus Verilog applies a path on a bit select to the whole vector
+# and then stops on the width. The path takes the greatest rise and the
+# greatest fall over the bits, the late side of every bit.
+proc specify::path {bits clock} {
+    if {[llength $bits] == 1} {
+        lassign [lindex $bits 0] data output values
+        set rise [dict get $values rise]
+        set fall [dict get $values fall]
+        return "(posedge $clock => ($output +: $data)) = ([ns $rise], [ns $fall]);"
+    }
+
+    set datas [lsort -unique [lmap bit $bits {bus [lindex $bit 0]}]]
+    set outputs [lsort -unique [lmap bit $bits {bus [lindex $bit 1]}]]
+    if {[llength $datas] != 1 || [llength $outputs] != 1} {
+        error "bits of [join $datas {, }] and [join $outputs {, }] are not one data bus and one output bus"
+    }
+    set rise [tcl::mathfunc::max {*}[lmap bit $bits {dict get [lindex $bit 2] rise}]]
+    set fall [tcl::mathfunc::max {*}[lmap bit $bits {dict get [lindex $bit 2] fall}]]
+    return "(posedge $clock *> ($outputs +: $datas)) = ([ns $rise], [ns $fall]);"
+}
+
+proc specify::bits_block {bits indent clock} {
+    set lines [list "${indent}specify" "${indent}    [path $bits $clock]"]
     foreach bit $bits {
         lassign $bit data output values
         foreach {edge key} {posedge rise negedge fall} {
-            lappend lines "${indent}    \$setuphold(posedge $clock, $edge $data, [ns [dict get $values setup_$key]], [ns [dict get $values hold_$key]], notifier);"
+            lappend lines "${indent}    \$setuphold(posedge $clock, $edge $data, [ns [dict get $values setup_$key]], [ns [dict get $values hold_$key]], [notifier $data]);"
         }
     }
     lappend lines "${indent}endspecify"

@@ -27,7 +27,20 @@ if {[file exists $missFile]} {
     close $handle
 }
 
-set files [lsort [glob -nocomplain -directory $here *.test]]
+# every test file, or those named on the command line
+if {[llength $argv] > 0} {
+    set files {}
+    foreach name $argv {
+        set file [file join $here $name]
+        if {[file extension $name] ne ".test" || ![file isfile $file]} {
+            puts stderr "no test file $name in $here"
+            exit 2
+        }
+        lappend files $file
+    }
+} else {
+    set files [lsort [glob -nocomplain -directory $here *.test]]
+}
 if {[llength $files] == 0} {
     puts stderr "no test files in $here"
     exit 2

@@ -229,17 +229,41 @@ test write-nothing-on-failure {a failed run leaves an existing output as it was}
     file delete -force $folder
 } -result [list 1 "earlier output\n" case_dff.v]
 
-test write-column {a column's block pairs each D bit with its Q bit} -body {
+test write-column {a column has one path to its whole bus and a notifier per bit} -body {
     set library [liberty::read [file join $here cases liberty column.lib]]
     join [specify::bits_block [specify::bits_values $library case_col2] "" CLK] \n
 } -result {specify
-    (posedge CLK => (Q[0] +: D[0])) = (0.200, 0.250);
-    (posedge CLK => (Q[1] +: D[1])) = (0.300, 0.350);
-    $setuphold(posedge CLK, posedge D[0], 0.150, 0.020, notifier);
-    $setuphold(posedge CLK, negedge D[0], 0.170, -0.010, notifier);
-    $setuphold(posedge CLK, posedge D[1], 0.150, 0.020, notifier);
-    $setuphold(posedge CLK, negedge D[1], 0.170, -0.010, notifier);
+    (posedge CLK *> (Q +: D)) = (0.300, 0.350);
+    $setuphold(posedge CLK, posedge D[0], 0.150, 0.020, notifier_0);
+    $setuphold(posedge CLK, negedge D[0], 0.170, -0.010, notifier_0);
+    $setuphold(posedge CLK, posedge D[1], 0.150, 0.020, notifier_1);
+    $setuphold(posedge CLK, negedge D[1], 0.170, -0.010, notifier_1);
 endspecify}
+
+# bit values for the path cases, limits alike
+proc bit {data output rise fall} {
+    list $data $output [dict create rise $rise fall $fall setup_rise 0.1 hold_rise 0 setup_fall 0.1 hold_fall 0]
+}
+
+test path-greatest-first {the greatest rise on bit 0 and fall on bit 1} -body {
+    specify::path [list [bit {D[0]} {Q[0]} 0.21 0.25] [bit {D[1]} {Q[1]} 0.20 0.26]] CLK
+} -result {(posedge CLK *> (Q +: D)) = (0.210, 0.260);}
+
+test path-greatest-last {the greatest rise on bit 1 and fall on bit 0} -body {
+    specify::path [list [bit {D[0]} {Q[0]} 0.19 0.31] [bit {D[1]} {Q[1]} 0.21 0.29]] CLK
+} -result {(posedge CLK *> (Q +: D)) = (0.210, 0.310);}
+
+test path-one-bit {a single bit has a parallel path} -body {
+    specify::path [list [bit D Q 0.19 0.29]] CK
+} -result {(posedge CK => (Q +: D)) = (0.190, 0.290);}
+
+test path-two-buses {bits of two output buses fail} -body {
+    specify::path [list [bit {D[0]} {Q[0]} 0.2 0.25] [bit {D[1]} {QN[1]} 0.2 0.25]] CLK
+} -returnCodes error -result {bits of D and Q, QN are not one data bus and one output bus}
+
+test notifier-names {a bus bit has a notifier of its own, a scalar pin the plain one} -body {
+    list [specify::notifier D] [specify::notifier {D[0]}] [specify::notifier {D[12]}]
+} -result {notifier notifier_0 notifier_12}
 
 test write-column-uneven {a column with more D bits than Q bits fails} -body {
     set library [liberty::read [file join $here cases liberty column.lib]]

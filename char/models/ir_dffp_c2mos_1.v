@@ -1,5 +1,5 @@
 // -----------------------------------------------------------------------------
-// ir_dffp_c2mos_1.v   hand-written model of the baseline C2MOS slice
+// ir_dffp_c2mos_1.v   timing model of the baseline C2MOS slice
 // -----------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
@@ -35,13 +35,21 @@ module ir_dffp_c2mos_1 (
     // nothing. The supply pins are ports only, and their levels are not
     // checked.
 
-    // A timing violation toggles notifier and nothing else. Q keeps the
-    // sampled value instead of going to X.
+    // toggled by a failed timing check
     reg notifier;
 
     // state
     always @(posedge CLK)
         Q <= D;
+
+    // A timing violation leaves the state unknown until the next clean
+    // capture. The unknown is written after a zero delay so that it lands
+    // after a capture at the same clock edge, whichever of the two processes
+    // the simulator starts first.
+    always @(notifier) begin
+        #0;
+        Q <= 1'bx;
+    end
 
     // The block between the markers is filled in from Liberty by
     // char/specify.tcl, which writes a separate generated copy.
