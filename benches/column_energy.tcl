@@ -156,21 +156,13 @@ proc column_energy::main {arguments} {
         error "$limits has no corner $corner"
     }
     set corner_values [dict get $corners $corner]
-    set netlist [file join build extracted $cell.spice]
-    if {![file readable $netlist]} {
-        error "no extracted netlist at $netlist (run make extract first)"
-    }
+    set netlist [char::netlist $cell]
     set liberty [liberty_figures $liberty_path $cell $pin $slew]
 
-    file delete -force $work
-    file mkdir $work
-    set handle [open [file join $work deck.sp] w]
-    puts -nonewline $handle [deck $netlist $corner_values]
-    close $handle
-    set job [dict create name $cell/$corner/energy folder $work deck deck.sp \
-        logs [list [list $cell/$corner/energy ngspice.log {}]]]
-    set logs [char::run [list $job] 1 $corners]
-    set values [ngspice::values [dict get $logs $cell/$corner/energy] {energy_rise energy_fall window}]
+    set name $cell/$corner/energy
+    set logs [bench::run [list [bench::job $work $name [deck $netlist $corner_values]]] 1]
+    set values [bench::values [dict get $logs $name] {energy_rise energy_fall window} \
+        [list [dict get $corner_values temp]]]
 
     set result [compare [simulated $values [dict get $liberty leakage]] $liberty $tolerance]
     puts [format "%s %s at %s, slew %.0f ps, CLK low" $cell $pin $corner [expr {$slew * 1e12}]]
@@ -180,9 +172,4 @@ proc column_energy::main {arguments} {
     }
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {column_energy::main $argv} message]} {
-        puts stderr "column_energy.tcl: $message"
-        exit 1
-    }
-}
+bench::command_line [info script] column_energy::main

@@ -42,41 +42,16 @@ namespace eval handsum {
     variable scale_tolerance 0.00005
 }
 
-# =============================================================================
-# Files
-# =============================================================================
-
-proc handsum::read_text {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
+foreach part {bench report} {
+    source [file join $handsum::root char $part.tcl]
 }
 
-# Numbered data lines of a CSV text, comment lines and blank lines left out.
-proc handsum::lines {text} {
-    set result {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        lappend result $number $line
-    }
-    return $result
-}
+# =============================================================================
+# Fields
+# =============================================================================
 
 proc handsum::positive {value} {
     expr {[string is double -strict $value] && $value > 0}
-}
-
-proc handsum::garbled {path number line why} {
-    error "garbled line $number of $path ($why): \"$line\""
 }
 
 # =============================================================================
@@ -88,39 +63,23 @@ proc handsum::garbled {path number line why} {
 proc handsum::read_probe {path} {
     variable probe_columns
 
-    set text [read_text $path]
-    set run ""
-    regexp -line {^#\s*Run\s+(.*?)\.?\s*$} $text -> run
-
-    set rows [lines $text]
-    if {[llength $rows] == 0} {
-        error "probe table $path has no lines"
-    }
-    set rows [lassign $rows number header]
-    if {$header ne [join $probe_columns ,]} {
-        error "probe table $path has header \"$header\", not \"[join $probe_columns ,]\""
-    }
-
+    set csv [report::read_csv $path "probe table" $probe_columns]
     set drain [dict create]
-    foreach {number line} $rows {
-        set fields [split $line ,]
-        if {[llength $fields] != [llength $probe_columns]} {
-            garbled $path $number $line "[llength $fields] fields"
-        }
+    foreach {number fields} [dict get $csv rows] {
         lassign $fields device corner celsius current source
         if {![regexp {^\w+$} $device] || ![regexp {^\w+$} $corner]
                 || ![string is integer -strict $celsius]} {
-            garbled $path $number $line "device, corner or temperature"
+            report::garbled $path $number $fields "device, corner or temperature"
         }
         if {![positive $current] || ![positive $source]} {
-            garbled $path $number $line "current"
+            report::garbled $path $number $fields "current"
         }
         if {[dict exists $drain $device $corner $celsius]} {
             error "probe table $path has two rows for $device at $corner $celsius C"
         }
         dict set drain $device $corner $celsius $current
     }
-    return [dict create run $run drain $drain]
+    return [dict create run [dict get $csv run] drain $drain]
 }
 
 # =============================================================================
@@ -142,22 +101,10 @@ proc handsum::read_table {path} {
     variable width_tolerance
     variable scale_tolerance
 
-    set rows [lines [read_text $path]]
-    if {[llength $rows] == 0} {
-        error "device table $path has no lines"
-    }
-    set rows [lassign $rows number header]
-    if {$header ne [join $columns ,]} {
-        error "device table $path has header \"$header\", not \"[join $columns ,]\""
-    }
-
+    set csv [report::read_csv $path "device table" $columns]
     set devices {}
     set seen {}
-    foreach {number line} $rows {
-        set fields [split $line ,]
-        if {[llength $fields] != [llength $columns]} {
-            garbled $path $number $line "[llength $fields] fields"
-        }
+    foreach {number fields} [dict get $csv rows] {
         set row [dict create]
         foreach key $columns value $fields {
             dict set row $key [string trim $value]
@@ -165,7 +112,7 @@ proc handsum::read_table {path} {
         dict with row {}
 
         if {![regexp {^X\d+$} $instance]} {
-            garbled $path $number $line "instance"
+            report::garbled $path $number $fields "instance"
         }
         if {$instance in $seen} {
             error "device table $path lists $instance twice"
@@ -173,14 +120,14 @@ proc handsum::read_table {path} {
         lappend seen $instance
         foreach key {w_um l_um drain_area_um2} {
             if {![positive [dict get $row $key]]} {
-                garbled $path $number $line $key
+                report::garbled $path $number $fields $key
             }
         }
         if {![dict exists $treatments $treatment]} {
-            garbled $path $number $line "treatment"
+            report::garbled $path $number $fields "treatment"
         }
         if {![string is double -strict $scale]} {
-            garbled $path $number $line "scale"
+            report::garbled $path $number $fields "scale"
         }
 
         # counted rows name a probe device of the same type, width and length
@@ -320,11 +267,4 @@ proc handsum::main {arguments} {
     }
 }
 
-if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    try {
-        handsum::main $::argv
-    } on error {message} {
-        puts stderr "leakage_hand_sum: $message"
-        exit 1
-    }
-}
+bench::command_line [info script] handsum::main

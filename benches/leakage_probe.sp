@@ -2,8 +2,8 @@ iron-retain leakage probe
 * -----------------------------------------------------------------------------
 * leakage_probe.sp   off current of single devices
 * -----------------------------------------------------------------------------
-* The runner fills in @PDK_ROOT@, @CORNER@ and @TEMPERATURES@ and runs one copy
-* per model corner.
+* The runner fills in the kit path, the model section and its temperatures,
+* and runs one copy per model section.
 
 .lib "@PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice" @CORNER@
 
@@ -113,6 +113,7 @@ x10b  m10   0   s10  0     sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.0441 a
 * The temperature is set after reset because reset restores it.
 .control
 set num_threads=1
+set rndseed=1
 set numdgt=7
 foreach celsius @TEMPERATURES@
   reset

@@ -3,7 +3,7 @@
 # char.tcl   characterises flip-flop slices and writes Liberty
 # -----------------------------------------------------------------------------
 
-foreach part {ngspice corners cells decks measure liberty} {
+foreach part {ngspice corners cells decks measure liberty bench report} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }
 
@@ -70,9 +70,9 @@ proc char::jobs {work name corner_name corner netlists plan {only {}} {seeds {}}
     }
     set cell [cells::get $name]
     set session_kinds [lmap kind $tables {expr {$kind in $only ? $kind : [continue]}}]
-    set folder [Folder $work $name $corner_name tables]
-    Write [file join $folder deck.sp] [decks::bench $name $cell $corner $netlists $plan]
-    Write [file join $folder job.tcl] [dict create cell $name corner $corner plan $plan \
+    set folder [bench::folder [file join $work $name $corner_name tables]]
+    report::write [file join $folder deck.sp] [decks::bench $name $cell $corner $netlists $plan]
+    report::write [file join $folder job.tcl] [dict create cell $name corner $corner plan $plan \
         kinds $session_kinds deck deck.sp program [ngspice::program] seeds $seeds]
     set job [dict create name $name/$corner_name/tables folder $folder \
         command [list [info nameofexecutable] $session job.tcl] log worker.log \
@@ -90,24 +90,11 @@ proc char::jobs {work name corner_name corner netlists plan {only {}} {seeds {}}
 # so a deck holds one large cell or a few small ones.
 proc char::leakage_job {work names corner_name corner netlists} {
     set first [lindex $names 0]
-    set folder [Folder $work $first $corner_name leakage]
-    Write [file join $folder deck.sp] [decks::leakage $names $corner $netlists]
+    set folder [bench::folder [file join $work $first $corner_name leakage]]
+    report::write [file join $folder deck.sp] [decks::leakage $names $corner $netlists]
     return [dict create name $first/$corner_name/leakage folder $folder deck deck.sp \
         logs [lmap name $names {list $name/$corner_name/leakage ngspice.log $name}] \
         bits [llength [dict get [cells::get $first] data]]]
-}
-
-proc char::Folder {work name corner_name group} {
-    set folder [file join $work $name $corner_name $group]
-    file delete -force $folder
-    file mkdir $folder
-    return [file normalize $folder]
-}
-
-proc char::Write {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
 }
 
 # Table sessions before leakage decks, and wider cells first, so that the
@@ -133,22 +120,10 @@ proc char::ordered {jobs} {
 # cleanly, any log that reports a problem, and any analysis at another
 # temperature stops the build.
 proc char::run {jobs size corners {program {}}} {
-    set outcome [ngspice::pool $jobs $size $program]
-    foreach job $jobs {
-        set name [dict get $job name]
-        if {[dict exists $outcome $name] && [dict get $outcome $name] != 0} {
-            set log [file join [dict get $job folder] [ngspice::job_log $job]]
-            error "$name failed with exit status [dict get $outcome $name],\
-                see $log[Last $log]"
-        }
-    }
+    bench::check $jobs [ngspice::pool $jobs $size $program]
 
     set logs [dict create]
     foreach job $jobs {
-        set name [dict get $job name]
-        if {![dict exists $outcome $name]} {
-            error "$name never ran, because an earlier run failed"
-        }
         set texts [dict create]
         foreach entry [dict get $job logs] {
             lassign $entry key file section
@@ -166,7 +141,7 @@ proc char::run {jobs size corners {program {}}} {
                     error "$key: $log shows no analysis"
                 }
                 foreach value $seen {
-                    if {abs($value - $celsius) > 1e-6} {
+                    if {!(abs($value - $celsius) <= $bench::celsius_tolerance)} {
                         error "$key: an analysis ran at $value C, not $celsius C"
                     }
                 }
@@ -184,17 +159,6 @@ proc char::run {jobs size corners {program {}}} {
         }
     }
     return $logs
-}
-
-# The last line of a failed job's log, which holds the session's message.
-proc char::Last {path} {
-    if {![file readable $path]} {
-        return ""
-    }
-    set handle [open $path]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
-    return [expr {[llength $lines] > 0 ? ": [lindex $lines end]" : ""}]
 }
 
 proc char::printed {text names} {
@@ -352,23 +316,30 @@ proc char::results {name corner_name corner logs plan} {
             error "$key: Q$output did not stay low through the pin capacitance run"
         }
     }
-    set capacitance [dict create]
-    foreach edge {rise fall} {
-        foreach pin [dict get $cell data] node $data_nodes {
-            dict set capacitance $pin $edge [measure::greatest [list \
-                [measure::capacitance [measure::number $pin_values charge_${node}_${edge}_clk_low] $edge $vdd] \
-                [measure::capacitance [measure::number $pin_values charge_${node}_${edge}_clk_high] $edge $vdd]]]
-        }
-        dict set capacitance [dict get $cell clock] $edge \
-            [measure::capacitance [measure::number $pin_values charge_clk_$edge] $edge $vdd]
-        foreach pin $held_pins {
-            dict set capacitance $pin $edge \
-                [measure::capacitance [measure::number $pin_values charge_[string tolower $pin]_$edge] $edge $vdd]
-        }
-    }
+    set capacitance [pin_capacitances $cell $pin_values $vdd]
 
     return [dict create delay $delay leakage $leakage energy $energy \
         constraint $constraint capacitance $capacitance]
+}
+
+# Capacitance of every input pin and edge from the charge that its source
+# gave, the greater of the two clock levels for a data pin.
+proc char::pin_capacitances {cell values vdd} {
+    set capacitance [dict create]
+    foreach edge {rise fall} {
+        foreach pin [dict get $cell data] node [cells::data_nodes $cell] {
+            dict set capacitance $pin $edge [measure::greatest [list \
+                [measure::capacitance [measure::number $values charge_${node}_${edge}_clk_low] $edge $vdd] \
+                [measure::capacitance [measure::number $values charge_${node}_${edge}_clk_high] $edge $vdd]]]
+        }
+        dict set capacitance [dict get $cell clock] $edge \
+            [measure::capacitance [measure::number $values charge_clk_$edge] $edge $vdd]
+        foreach pin [dict keys [dict get $cell held]] {
+            dict set capacitance $pin $edge \
+                [measure::capacitance [measure::number $values charge_[string tolower $pin]_$edge] $edge $vdd]
+        }
+    }
+    return $capacitance
 }
 
 # =============================================================================
@@ -416,7 +387,7 @@ proc char::profile {jobs elapsed path} {
         }
     }
     lappend lines [format "all,0.0,%.1f,,," [expr {$elapsed / 1000.0}]]
-    Write $path [join $lines \n]\n
+    report::write $path [join $lines \n]\n
 }
 
 proc char::usage {} {
@@ -426,7 +397,7 @@ proc char::usage {} {
 proc char::main {arguments} {
     variable plan
     variable library_name
-    set size 2
+    set size $bench::jobs
     set limits signoff/retention.limits.toml
     set work build/char
     set out build/lib
@@ -467,7 +438,6 @@ proc char::main {arguments} {
     set logs [run [ordered $jobs] $size $corners]
     profile $jobs [expr {[clock milliseconds] - $started}] [file join $work profile.csv]
 
-    file mkdir $out
     dict for {corner_name corner} $corners {
         set cells {}
         foreach name $names {
@@ -478,9 +448,7 @@ proc char::main {arguments} {
             lappend cells $cell
         }
         set library ${library_name}__[corners::label $corner]
-        set handle [open [file join $out $library.lib] w]
-        puts -nonewline $handle [liberty_writer::library $library $corner $cells]
-        close $handle
+        report::write [file join $out $library.lib] [liberty_writer::library $library $corner $cells]
         puts "wrote [file join $out $library.lib]"
     }
 }

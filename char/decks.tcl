@@ -12,14 +12,7 @@ namespace eval decks {
 
 proc decks::template {name} {
     variable templates
-    set path [file join $templates $name.sp]
-    if {![file readable $path]} {
-        error "no deck template $name at $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
+    return [ngspice::read_text [file join $templates $name.sp] "deck template $name"]
 }
 
 # Replaces every @KEY@ by its value. A key that the template does not hold,
@@ -33,7 +26,7 @@ proc decks::fill {text values} {
         lappend map @$key@ $value
     }
     set text [string map $map $text]
-    if {[regexp {@[A-Z_]+@} $text left]} {
+    if {[regexp {@\w+@} $text left]} {
         error "placeholder $left has no value"
     }
     return $text

@@ -346,7 +346,7 @@ proc ngspice::temperatures {text} {
 # Whole text of a file that a run reads or wrote, named by what it holds in
 # the message where it cannot be read.
 proc ngspice::read_text {path what} {
-    if {![file readable $path]} {
+    if {![file isfile $path] || ![file readable $path]} {
         error "no $what at $path"
     }
     set handle [open $path]

@@ -349,13 +349,13 @@ test table-header {a table with another header fails} -body {
     datasheet::read_csv [makeFile $text header.csv]
 } -cleanup {
     removeFile header.csv
-} -returnCodes error -match glob -result {*header.csv:3: header "*leakage_nw", not "*leakage_pw"}
+} -returnCodes error -match glob -result {result table *header.csv has header "*leakage_nw", not "*leakage_pw"}
 
 test table-no-header {a table of comments only fails} -body {
     datasheet::read_csv [makeFile "# Run hand-written case.\n" comments.csv]
 } -cleanup {
     removeFile comments.csv
-} -returnCodes error -match glob -result {*comments.csv holds no header}
+} -returnCodes error -match glob -result {result table *comments.csv has no header}
 
 test table-missing-column {an entry of no column fails} -body {
     datasheet::entry [case_table table.csv] ir_dffp_c2mos_1 tt leakage_nw

@@ -18,7 +18,7 @@ set typical [file join [file dirname $here] lib iron_retain__tt_027C_1v80.lib]
 # =============================================================================
 
 proc committed_text {} {
-    return [handsum::read_text $handsum::table]
+    return [ngspice::read_text $handsum::table "device table"]
 }
 
 # The committed table with one edit, written to a scratch file.
@@ -66,7 +66,7 @@ proc liberty_leakage {path} {
 # The committed typical Liberty with the state's value scaled, written to a
 # scratch file.
 proc scaled_liberty {factor} {
-    set text [handsum::read_text $::typical]
+    set text [ngspice::read_text $::typical "Liberty file"]
     set pattern {(when : "!CLK&!D&!Q";\s*value : )([0-9.eE+-]+)}
     if {![regexp $pattern $text -> head value]} {
         error "no value of state !CLK&!D&!Q in $::typical"
@@ -148,14 +148,14 @@ test liberty-scaled-read {the scaled copy is read with the scaled value} -body {
 } -result 1.15422
 
 test liberty-no-state {a Liberty without the state fails the check} -body {
-    set text [string map {{when : "!CLK&!D&!Q";} {when : "!CLK&!D&Q";}} [handsum::read_text $typical]]
+    set text [string map {{when : "!CLK&!D&!Q";} {when : "!CLK&!D&Q";}} [ngspice::read_text $typical "Liberty file"]]
     liberty_leakage [makeFile $text no_state.lib]
 } -cleanup {
     removeFile no_state.lib
 } -returnCodes error -match glob -result {*no_state.lib gives 0 leakage_power groups for state !CLK&!D&!Q}
 
 test liberty-unit {a Liberty with power in another unit fails the check} -body {
-    set text [string map {{leakage_power_unit : "1nW";} {leakage_power_unit : "1pW";}} [handsum::read_text $typical]]
+    set text [string map {{leakage_power_unit : "1nW";} {leakage_power_unit : "1pW";}} [ngspice::read_text $typical "Liberty file"]]
     liberty_leakage [makeFile $text other_unit.lib]
 } -cleanup {
     removeFile other_unit.lib
@@ -225,11 +225,11 @@ test compare-factor-one {a factor of 1 or less is refused} -body {
 
 test missing-table {a missing device table fails} -body {
     handsum::sum [file join $cases absent.csv] $handsum::probe
-} -returnCodes error -match glob -result {cannot read *absent.csv}
+} -returnCodes error -match glob -result {no device table at *absent.csv}
 
 test missing-probe {a missing probe table fails} -body {
     handsum::sum $handsum::table [file join $cases absent_probe.csv]
-} -returnCodes error -match glob -result {cannot read *absent_probe.csv}
+} -returnCodes error -match glob -result {no probe table at *absent_probe.csv}
 
 test garbled-table {a table line with a field missing fails} -body {
     handsum::sum [file join $cases table_garbled.csv] $handsum::probe
@@ -301,6 +301,6 @@ test table-empty {a table of comments only fails} -body {
     handsum::read_table [makeFile "# nothing here" empty_table.csv]
 } -cleanup {
     removeFile empty_table.csv
-} -returnCodes error -match glob -result {device table *empty_table.csv has no lines}
+} -returnCodes error -match glob -result {device table *empty_table.csv has no header}
 
 cleanupTests

@@ -128,24 +128,20 @@ test problems-none {a clean log has no problem lines} -body {
 # =============================================================================
 
 test collect-good {a good corner fills its columns} -body {
-    set results [probe::collect {} tt [file join $cases good.out] 0]
+    set results [probe::collect {} tt [file join $cases good.out]]
     list [dict get $results id pfet_01v8_l0p15 tt 125] \
         [dict get $results is pfet_01v8_hvt_l0p35_least_contacted tt 125] \
         [lsort [dict keys [dict get $results id]]] \
         [expr {[lsort [dict keys [dict get $results id]]] eq [lsort [dict keys [dict get $results is]]]}]
 } -result {2.8040937e-09 1.9007539e-13 {nfet_01v8_l0p15 nfet_01v8_l0p50 nfet_01v8_stack2_l0p15 nfet_01v8_stack2_l0p15_least_contacted nfet_01v8_stack2_l0p15_least_shared nfet_01v8_stack2_l0p15_least_uncontacted pfet_01v8_hvt_l0p15 pfet_01v8_hvt_l0p35 pfet_01v8_hvt_l0p35_least_contacted pfet_01v8_hvt_l0p35_least_shared pfet_01v8_hvt_l0p35_least_uncontacted pfet_01v8_l0p15 pfet_01v8_w0p70_l0p15} 1}
 
-test collect-exit-status {a non-zero exit stops the run} -body {
-    probe::collect {} ss [file join $cases good.out] 1
-} -returnCodes error -match glob -result {ngspice for corner ss exited with status 1, see *}
-
-test collect-not-run {a corner that never ran stops the run} -body {
-    probe::collect {} fs [file join $cases good.out] {}
-} -returnCodes error -result {corner fs did not run}
-
 test collect-temperature {a run that stayed at 27 C is refused} -body {
-    probe::collect {} tt [file join $cases stuck.out] 0
-} -returnCodes error -match glob -result {corner tt ran at 27.000000 C where 125 C was set, see *}
+    probe::collect {} tt [file join $cases stuck.out]
+} -returnCodes error -match glob -result {an analysis ran at 27.000000 C where 125 C was set, see *stuck.out}
+
+test collect-other-corner {a log holds the temperatures of its own corner only} -body {
+    probe::collect {} ss [file join $cases good.out]
+} -returnCodes error -match glob -result {*good.out shows 2 analyses, not 1}
 
 test collect-sense {a current of the wrong sense is refused} -setup {
     set folder [scratch]
@@ -156,7 +152,7 @@ test collect-sense {a current of the wrong sense is refused} -setup {
     puts $handle [string map {"id_nfet_01v8_l0p15_t27 = 3.5858469e-14" "id_nfet_01v8_l0p15_t27 = -3.5858469e-14"} $text]
     close $handle
 } -body {
-    probe::collect {} tt [file join $folder ngspice.log] 0
+    probe::collect {} tt [file join $folder ngspice.log]
 } -cleanup {
     file delete -force $folder
 } -returnCodes error -result {id_nfet_01v8_l0p15_t27 is -3.5858469e-14 A in corner tt, not a current of the expected sense}
@@ -170,13 +166,13 @@ test collect-source-sense {a source current of the wrong sense is refused} -setu
     puts $handle [string map {"is_pfet_01v8_hvt_l0p35_least_shared_t125 = 1.9007539e-13" "is_pfet_01v8_hvt_l0p35_least_shared_t125 = -1.9007539e-13"} $text]
     close $handle
 } -body {
-    probe::collect {} tt [file join $folder ngspice.log] 0
+    probe::collect {} tt [file join $folder ngspice.log]
 } -cleanup {
     file delete -force $folder
 } -returnCodes error -result {is_pfet_01v8_hvt_l0p35_least_shared_t125 is -1.9007539e-13 A in corner tt, not a current of the expected sense}
 
 test complete-missing-corner {a corner missing from the results stops the run} -body {
-    set results [probe::collect {} tt [file join $cases good.out] 0]
+    set results [probe::collect {} tt [file join $cases good.out]]
     probe::complete $results
 } -returnCodes error -result {no result for nfet_01v8_l0p15 at ss 125 C}
 
@@ -607,7 +603,7 @@ test rst-source-blank {a missing source current stops the table} -body {
 } -returnCodes error -result {no source current for nfet_01v8_l0p15 at tt 27 C}
 
 # =============================================================================
-# Deck and options
+# Deck
 # =============================================================================
 
 test deck-instances {every device instance states W, L, AD, AS, PD and PS} -body {
@@ -642,19 +638,6 @@ test deck-devices {every device of the tables has its instances in the deck} -bo
 test deck-instance-incomplete {an instance without PS is refused} -body {
     probe::instances "x9 d 0 s 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1 as=0.1 pd=1.4\n"
 } -returnCodes error -result {instance x9 in the deck has no ps}
-
-test pool-size {pool size comes from -jobs, then IR_JOBS, then 2} -setup {
-    set saved [array get ::env IR_JOBS]
-    unset -nocomplain ::env(IR_JOBS)
-} -body {
-    set sizes [list [probe::pool_size {}]]
-    set ::env(IR_JOBS) 3
-    lappend sizes [probe::pool_size {}] [probe::pool_size {-jobs 4}]
-    lappend sizes [catch {probe::pool_size {-jobs 0}}] [catch {probe::pool_size {-jobs two}}]
-} -cleanup {
-    unset -nocomplain ::env(IR_JOBS)
-    array set ::env $saved
-} -result {2 3 4 1 1}
 
 # =============================================================================
 # Worker pool
