@@ -418,6 +418,31 @@ test capacitance-sign {charge of the wrong sign fails} -body {
     measure::capacitance 3.6e-15 rise 1.8
 } -returnCodes error -match glob -result {charge of the rise edge has the wrong sign*}
 
+# charges of the slice's pin run, each edge and pin with its own value
+set pin_charges {
+    charge_d_rise_clk_low   -3.6e-15  charge_d_rise_clk_high  -1.8e-15
+    charge_d_fall_clk_low    1.8e-15  charge_d_fall_clk_high   5.4e-15
+    charge_clk_rise         -1.8e-15  charge_clk_fall          7.2e-15
+    charge_sleep_rise       -9e-16    charge_sleep_fall        2.7e-15
+    charge_sleepb_rise      -4.5e-15  charge_sleepb_fall       1.08e-14
+}
+
+proc capacitances {values} {
+    set result {}
+    dict for {pin edges} [char::pin_capacitances [cells::get ir_dffp_c2mos_1] $values 1.8] {
+        lappend result $pin [dict map {edge value} $edges {format %.3g $value}]
+    }
+    return $result
+}
+
+test pin-capacitances {every pin and edge, D at the greater clock level, low for rise and high for fall} -body {
+    capacitances $pin_charges
+} -result {D {rise 2e-15 fall 3e-15} CLK {rise 1e-15 fall 4e-15} SLEEP {rise 5e-16 fall 1.5e-15} SLEEPB {rise 2.5e-15 fall 6e-15}}
+
+test pin-capacitances-missing {a missing fall charge fails} -body {
+    capacitances [dict remove $pin_charges charge_clk_fall]
+} -returnCodes error -result {no result charge_clk_fall}
+
 test greatest-first {the greatest first} -body {
     measure::greatest {3e-15 2e-15}
 } -result 3e-15

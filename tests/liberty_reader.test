@@ -217,6 +217,12 @@ test garbled-line {an attribute without its colon fails on its line} -body {
     library garbled.lib
 } -returnCodes error -match glob -result {*garbled.lib line 4: expected ':' or '(' after area: area 50.048 ;}
 
+# The file ends without a newline, so the quoted line runs to the end of the
+# text.
+test garbled-last-line {a garbled last line without a newline is quoted} -body {
+    library garbled_last.lib
+} -returnCodes error -match glob -result {*garbled_last.lib line 3: expected ':' or '(' after area: area 50.048 ; \}}
+
 test unbalanced-open {a group that is never closed fails} -body {
     library unbalanced_open.lib
 } -returnCodes error -match glob -result {*unbalanced_open.lib line 1: unbalanced brace, group library opened here is never closed: library (case_open) \{}

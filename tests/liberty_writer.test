@@ -170,6 +170,25 @@ test library-constraints {setup and hold in ns against the clock} -body {
     dict get [liberty::read_table $timing rise_constraint] values
 } -result {{-0.04 -0.13} {0.005 -0.06}}
 
+# Rise and fall energies differ in every pin, so that a swap shows.
+test library-input-power {each input pin's rise and fall power in pJ from its own edge} -body {
+    set path [makeFile [small_library] small.lib]
+    set cell [liberty::find_cell [liberty::read $path] ir_dffp_c2mos_1]
+    set result {}
+    foreach name {CLK D} {
+        set pin [liberty::find_pin $cell $name]
+        set powers [lmap group [dict get $pin groups] {
+            if {[dict get $group type] ne "internal_power"} continue
+            set group
+        }]
+        set power [liberty::only $powers internal_power "pin $name"]
+        foreach table {rise_power fall_power} {
+            lappend result $name $table [dict get [liberty::read_table $power $table] values]
+        }
+    }
+    set result
+} -result {CLK rise_power {-0.002 -0.003} CLK fall_power {0.025 0.024} D rise_power {0.016 0.015} D fall_power {0.023 0.022}}
+
 test library-indices-differ {cells with other table indices fail} -body {
     set first [small_cell]
     set second [small_cell]
