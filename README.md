@@ -26,7 +26,7 @@ baseline's Liberty is described in Characterisation (doc/characterisation.rst),
 and its datasheet figures beside sky130_fd_sc_hd__dfxtp_1 in Datasheet bench
 (doc/datasheet_bench.rst). At tt on that bench its clock-to-Q is 256 ps against
 328 ps for dfxtp_1, and its mean leakage is 0.66 nW against 0.015 nW, from the
-run of 2026-12-20T12:04Z.
+run of 2026-12-20T18:18Z.
 
 ## 2. Set-up
 
@@ -35,7 +35,7 @@ Two commands set up a fresh machine. Run them from the repository's root.
 | Command | What it does |
 | --- | --- |
 | `make all` | Draws every layout, builds every view from it (LEF, GDS and Verilog), characterises the slice and the column into Liberty at both corners, places and routes the block (`make block`), then runs the whole sign-off |
-| `make test` | Runs the project's tests and prints `tests: N passed, N failed` |
+| `make test` | Runs the project's tests and prints `tests: N passed, N failed, N listed misses` |
 
 CI runs `.ci/run`, which checks the tools, installs the Debian packages it
 lacks, runs `make test`, draws every layout and builds the views,
@@ -59,6 +59,7 @@ except where noted.
 | OpenROAD-flow-scripts under `$FLOW_HOME`, OpenROAD | Place and route of the block, platform sky130hd |
 | ngspice 45 | Benches and characterisation, on the netlists of `signoff extract` |
 | tclsh 8.6 with tcltest | Scripts and tests (Debian package tcl, installed by CI if missing) |
+| Icarus Verilog (`iverilog`, `vvp`) | Test of the Verilog models (version 13 on the machine, Debian package iverilog installed by CI if missing) |
 | GNU make | Build (Debian package make, installed by CI if missing) |
 | sky130A under `$PDK_ROOT` | The process kit |
 
@@ -105,6 +106,24 @@ which must equal cells/CELL/CELL.v. `make update-mag`, `make update-views`
 and `make update-lib` copy fresh files over the committed ones, and CI never
 runs them.
 
+### 6.1 Verilog models
+
+A model captures D on the rising edge of CLK and drives Q through a path
+delay from the committed tt Liberty. Every bit has its own notifier, and a
+failed setup or hold check leaves that bit unknown (x) until its next clean
+capture. The column's four bits share one path from CLK to the whole Q bus,
+which carries the greatest rise and the greatest fall of the four bits.
+
+`make test-models` compiles every committed model with its bench under
+tests/cases/models in Icarus Verilog, with specify timing (`-gspecify`), with
+the supply pins, and without timing. Icarus Verilog 13 parses timing checks
+but does not run them, so each bench toggles the violated bit's notifier at
+the clock edge as a simulator that runs the checks does. Neither Icarus
+Verilog nor Verilator on the machine runs the checks themselves. Icarus also gives every bit of a vector
+path the delay of bit 0's transition, so a column bit that falls while bit 0
+holds or rises takes the rise delay. That case is kept in the tests as a
+listed miss.
+
 ## 7. Layout of the repository
 
 The folders hold the items below.
@@ -113,13 +132,13 @@ The folders hold the items below.
 | --- | --- |
 | cells/CELL/ | Layout (.mag), hand-written schematic (.cdl) and Verilog model (.v) |
 | magic/ | Drawing scripts, the batch scripts that write GDS and LEF, and the frame's keep-out check |
-| benches/ | ngspice decks and their runners, and the column's data energy check |
-| char/ | Characteriser, table sessions, constraint search, deck templates, Liberty writer and reader, specify writer, hand-written model functions (char/models) |
+| benches/ | ngspice decks and their benches (leakage probe and hand sum, datasheet, column data energy) |
+| char/ | Characteriser, table sessions, constraint search, deck templates, the benches' runner and result writers, Liberty writer and reader, specify writer, hand-written model functions (char/models) |
 | block/ | The routed block: accumulator RTL, SDC, flow settings, column placement, tap, grid and grid repair scripts |
 | lef/, lib/ | Committed LEF and Liberty views |
 | doc/ | Frame, characterisation, design review and bench results |
 | signoff/ | retention.toml, the locked limits file, pending |
-| tests/ | tcltest files, cases/, fixtures/, faults/ |
+| tests/ | tcltest files, their inputs (cases/), planted faults (faults/) and failing cases kept with their reasons (misses) |
 | .ci/run | CI entry |
 
 ## 8. CI time
@@ -150,7 +169,8 @@ change was held to, and the miss is listed in signoff/pending.
 The device probe (`make probe`) and the datasheet bench (`make datasheet`) are
 not part of CI. On commit 90aca65 and 2 cores the probe took 19 s with its
 default pool of 2 ngspice processes. The datasheet bench run of
-2026-12-20T12:04Z took 53 s with `JOBS=4` on the 8-core host.
+2026-12-20T18:18Z ran its decks in 24 s with `JOBS=3` on cores 2 to 7 of the
+8-core host.
 
 ### 8.1 Projection for the first release
 
