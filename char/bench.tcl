@@ -163,9 +163,15 @@ proc bench::last_line {path} {
 # Printed values of a clean log whose analyses ran at exactly the
 # temperatures given, in that order.
 proc bench::values {path names temperatures} {
-    variable celsius_tolerance
     set run [ngspice::read_log $path $names]
-    set seen [dict get $run temperatures]
+    check_temperatures $path [dict get $run temperatures] $temperatures
+    return [dict get $run values]
+}
+
+# The temperatures of a log's analyses against those set, one for each
+# analysis in order.
+proc bench::check_temperatures {path seen temperatures} {
+    variable celsius_tolerance
     if {[llength $seen] != [llength $temperatures]} {
         error "$path shows [llength $seen] analyses, not [llength $temperatures]"
     }
@@ -174,5 +180,4 @@ proc bench::values {path names temperatures} {
             error "an analysis ran at $got C where $want C was set, see $path"
         }
     }
-    return [dict get $run values]
 }

@@ -135,15 +135,16 @@ proc char::run {jobs size corners {program {}}} {
                 } on error {message} {
                     error "$key: $message"
                 }
-                set celsius [dict get $corners $corner_name temp]
+                # a session runs as many analyses as its searches need
                 set seen [ngspice::temperatures $text]
                 if {[llength $seen] == 0} {
                     error "$key: $log shows no analysis"
                 }
-                foreach value $seen {
-                    if {!(abs($value - $celsius) <= $bench::celsius_tolerance)} {
-                        error "$key: an analysis ran at $value C, not $celsius C"
-                    }
+                try {
+                    bench::check_temperatures $log $seen \
+                        [lrepeat [llength $seen] [dict get $corners $corner_name temp]]
+                } on error {message} {
+                    error "$key: $message"
                 }
                 dict set texts $file $text
             }
@@ -374,14 +375,12 @@ proc char::profile {jobs elapsed path} {
         set name [dict get $job name]
         lassign [dict get $times $name] start finish
         set prefix [format "%s,%.1f,%.1f" $name [expr {$start / 1000.0}] [expr {($finish - $start) / 1000.0}]]
-        set record [file join [dict get $job folder] profile.txt]
-        if {[file readable $record]} {
-            set handle [open $record]
-            foreach line [split [string trim [read $handle]] \n] {
+        if {[dict exists $job command]} {
+            set record [ngspice::read_text [file join [dict get $job folder] profile.txt] "session profile"]
+            foreach line [split [string trim $record] \n] {
                 lassign $line table milliseconds runs
                 lappend lines [format "%s,%s,%.1f,%d" $prefix $table [expr {$milliseconds / 1000.0}] $runs]
             }
-            close $handle
         } else {
             lappend lines "$prefix,deck,,1"
         }

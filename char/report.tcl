@@ -20,8 +20,14 @@ namespace eval report {
 proc report::write {path text} {
     file mkdir [file dirname $path]
     set handle [open $path.new w]
-    puts -nonewline $handle $text
-    close $handle
+    try {
+        puts -nonewline $handle $text
+        close $handle
+    } on error {message} {
+        catch {close $handle}
+        file delete $path.new
+        error "cannot write $path: $message"
+    }
     file rename -force $path.new $path
 }
 

@@ -3,7 +3,7 @@
 # session.tcl   tables of one cell and corner on one ngspice
 # -----------------------------------------------------------------------------
 
-foreach part {ngspice cells decks search} {
+foreach part {ngspice cells decks search report} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }
 
@@ -263,9 +263,7 @@ proc session::run {job} {
     ngspice::transcript ::session::ngspice session.log a
     ngspice::close_session ::session::ngspice
 
-    set handle [open profile.txt w]
-    puts $handle [join $profile \n]
-    close $handle
+    report::write profile.txt [join $profile \n]\n
 }
 
 proc session::main {arguments} {

@@ -517,7 +517,7 @@ test run-crash {a non-zero exit stops the build} -body {
 
 test run-temperature {an analysis at another temperature stops the build} -body {
     stand_in_run warm.sh
-} -returnCodes error -result {cell/tt/delay: an analysis ran at 25.000000 C, not 27 C}
+} -returnCodes error -match glob -result {cell/tt/delay: an analysis ran at 25.000000 C where 27 C was set, see *}
 
 test run-no-analysis {a log without an analysis stops the build} -body {
     stand_in_run silent.sh
@@ -703,5 +703,38 @@ test session-transcript {every reply goes to the transcript} -body {
     close $handle
     ngspice::values $text y_0_0
 } -result {y_0_0 2.0000000e+00}
+
+# =============================================================================
+# Profile
+# =============================================================================
+
+test profile-lines {a session's tables from its record, a deck as one line} -setup {
+    set session [makeDirectory profile_session]
+    set deck [makeDirectory profile_deck]
+    makeFile "load 5200 0\ndelay 31000 25" profile.txt $session
+    set ngspice::times [dict create c/tt/tables {0 40000} c/tt/leakage {500 9500}]
+} -body {
+    set path [file join [temporaryDirectory] profile.csv]
+    char::profile [list [dict create name c/tt/tables folder $session command x] \
+                       [dict create name c/tt/leakage folder $deck deck deck.sp]] 41000 $path
+    ngspice::read_text $path profile
+} -cleanup {
+    file delete $path
+} -result {job,start_s,wall_s,table,table_s,runs
+c/tt/tables,0.0,40.0,load,5.2,0
+c/tt/tables,0.0,40.0,delay,31.0,25
+c/tt/leakage,0.5,9.0,deck,,1
+all,0.0,41.0,,,
+}
+
+test profile-no-record {a session without its record fails} -setup {
+    set session [makeDirectory profile_empty]
+    set ngspice::times [dict create c/tt/tables {0 40000}]
+} -body {
+    char::profile [list [dict create name c/tt/tables folder $session command x]] 41000 \
+        [file join [temporaryDirectory] profile.csv]
+} -cleanup {
+    file delete [file join [temporaryDirectory] profile.csv]
+} -returnCodes error -match glob -result {no session profile at *profile_empty/profile.txt}
 
 cleanupTests

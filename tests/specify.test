@@ -293,8 +293,10 @@ test markers-swapped {a model with the end marker first fails} -body {
 } -returnCodes error -result {markers_swapped.v has '// specify from Liberty: end' on line 12 before '// specify from Liberty: begin' on line 13}
 
 test missing-model {a missing hand model fails} -body {
-    specify::read_file [case none.v]
-} -returnCodes error -match glob -result {no hand model *none.v}
+    specify::generate [case flop.lib] case_dff [case none.v] [file join [scratch] case_dff.v]
+} -cleanup {
+    file delete -force [scratch]
+} -returnCodes error -match glob -result {no hand model at *none.v}
 
 # =============================================================================
 # Hand model
