@@ -21,7 +21,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG   := signoff/retention.toml
 
 .PHONY: all views mag lef gds extract lib verilog update-mag update-views \
-        update-lib probe datasheet column-energy signoff test test-models clean
+        update-lib probe datasheet column-energy sleep-order signoff test test-models clean
 
 all: views lib signoff
 
@@ -124,6 +124,11 @@ datasheet: extract
 # one column bit's data energy against the committed typical Liberty
 column-energy: build/extracted/ir_col4_c2mos.spice
 	tclsh benches/column_energy.tcl signoff/retention.limits.toml $(TYPICAL) build/column_energy
+
+# order and wake delay of the sleep tracks, on the extracted slice unless
+# NETLIST names another netlist of it
+sleep-order: $(if $(NETLIST),,build/extracted/ir_dffp_sleep_1.spice)
+	tclsh benches/sleep_order.tcl -jobs $(JOBS) -netlist $(or $(NETLIST),build/extracted/ir_dffp_sleep_1.spice)
 
 # -----------------------------------------------------------------------------
 # Sign-off and tests
