@@ -231,6 +231,14 @@ proc datasheet::entry {table name corner_name column} {
 # Document
 # =============================================================================
 
+# items as an English list, the last one joined by "and"
+proc datasheet::listed {items} {
+    if {[llength $items] < 2} {
+        return [join $items]
+    }
+    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
+}
+
 proc datasheet::rst {run rows corners} {
     variable command
     variable limits
@@ -283,7 +291,7 @@ proc datasheet::rst {run rows corners} {
         limits file $limits. The inputs are straight ramps whose 20 to 80% time is the
         transition given, and delays and offsets are taken between 50% points.
         The load is input A of one $load_cell with input B high. The held
-        inputs of the baseline are [join $held { and }]."] ""
+        inputs of the baseline are [listed $held]."] ""
     lappend lines "Table 1 gives the conditions." ""
     set conditions {}
     dict for {corner_name corner} $corners {

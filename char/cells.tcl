@@ -13,14 +13,14 @@ namespace eval cells {
 # each state as expressions of CLK, D and Q, for the leakage nodesets.
 
 dict set cells::table ir_dffp_c2mos_1 {
-    ports    {CLK D SLEEP SLEEPB KAPWR VGND VPWR Q}
+    ports    {CLK D SLEEP SLEEPB SAVE SAVEB CLAMP KAPWR VGND VPWR Q}
     power    {VPWR KAPWR}
     ground   {VGND}
     clock    CLK
     data     D
     output   Q
-    held     {SLEEP 0 SLEEPB 1}
-    through  {SLEEP SLEEPB}
+    held     {SLEEP 0 SLEEPB 1 SAVE 0 SAVEB 1 CLAMP 0}
+    through  {SLEEP SLEEPB SAVE SAVEB CLAMP}
     supplies {VPWR primary_power VGND primary_ground KAPWR nwell}
     area     50.048
     storage  {
@@ -34,14 +34,15 @@ dict set cells::table ir_dffp_c2mos_1 {
 # the slice whose constraint tables start its searches.
 dict set cells::table ir_col4_c2mos [dict create \
     bit      ir_dffp_c2mos_1 \
-    ports    {CLK D[0] D[1] D[2] D[3] SLEEP SLEEPB KAPWR VGND VPWR Q[0] Q[1] Q[2] Q[3]} \
+    ports    {CLK D[0] D[1] D[2] D[3] SLEEP SLEEPB SAVE SAVEB CLAMP KAPWR VGND VPWR
+              Q[0] Q[1] Q[2] Q[3]} \
     power    {VPWR KAPWR} \
     ground   {VGND} \
     clock    CLK \
     data     {D[0] D[1] D[2] D[3]} \
     output   {Q[0] Q[1] Q[2] Q[3]} \
-    held     {SLEEP 0 SLEEPB 1} \
-    through  {SLEEP SLEEPB} \
+    held     {SLEEP 0 SLEEPB 1 SAVE 0 SAVEB 1 CLAMP 0} \
+    through  {SLEEP SLEEPB SAVE SAVEB CLAMP} \
     supplies {VPWR primary_power VGND primary_ground KAPWR nwell} \
     area     200.192 \
     storage  [concat {*}[lmap bit {0 1 2 3} {

@@ -269,9 +269,11 @@ number of bits and a swap of the edges, which differ by a factor of about
 -------------------------
 
 The figures of ir_dffp_c2mos_1 below are read from the committed libraries,
-which ``make lib`` wrote on 2026-12-20 with ngspice-45 at commit 25762b4.
-Clock-to-Q is interpolated at a 0.12 ns CLK transition and 6 fF, and setup
-and hold are the entries at 0.05 ns on both pins.
+which ``make lib`` wrote on 2026-12-20 with ngspice-45 after the frame gained
+its SAVE, SAVEB and CLAMP tracks. The Q wire crosses the three tracks, which
+add 0.07 fF to Q and 0.5 to 0.8 ps to the clock-to-Q of the libraries written
+at commit 25762b4. Clock-to-Q is interpolated at a 0.12 ns CLK transition and
+6 fF, and setup and hold are the entries at 0.05 ns on both pins.
 
 .. list-table::
    :header-rows: 1
@@ -281,8 +283,8 @@ and hold are the entries at 0.05 ns on both pins.
      - tt
      - ss_hot
    * - Clock-to-Q, Q rising
-     - 190 ps
-     - 273 ps
+     - 191 ps
+     - 274 ps
    * - Clock-to-Q, Q falling
      - 290 ps
      - 430 ps
@@ -315,8 +317,8 @@ ones.
      - tt
      - ss_hot
    * - Clock-to-Q, Q rising
-     - 190 ps
-     - 272 ps
+     - 191 ps
+     - 273 ps
    * - Clock-to-Q, Q falling
      - 289 ps
      - 429 ps

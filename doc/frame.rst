@@ -63,6 +63,15 @@ The frame is given by the values below.
    * - SLEEPB track
      - met2, 0.14 wide, centre x 7.59
      - y 0 to 2.72
+   * - SAVE track
+     - met2, 0.14 wide, centre x 14.49
+     - y 0 to 2.72
+   * - SAVEB track
+     - met2, 0.14 wide, centre x 14.95
+     - y 0 to 2.72
+   * - CLAMP track
+     - met2, 0.14 wide, centre x 15.41
+     - y 0 to 2.72
    * - KAPWR track
      - met3, 0.60 wide, x 13.27 to 13.87
      - y 0 to 2.72
@@ -84,6 +93,15 @@ The frame is given by the values below.
 
 Every met2 track and stub centre lies on the kit's met2 grid (0.23 plus a
 multiple of 0.46), so that a router reaches them on its own tracks.
+
+The SAVE, SAVEB and CLAMP tracks carry the control of the state-saving gate
+from the column's buffer. They lie right of the tap column, clear of the
+KAPWR stack and of the Q stub, and were added to the frame when the gate's
+control was moved out of the sleep-embedded slice (the plan, sections 3 and
+5.2). The project's own test reads every committed slice and fails when met2
+does not cover one of the six control tracks over its whole width from the
+bottom edge to the top edge. Any shape that carries met2 counts, so a via
+cover on a track is part of it.
 
 3. Rules of the frame
 =====================
@@ -199,9 +217,9 @@ of one header-gated column placed beside kit rows is planned with that column.
 3.5 Pins and ports
 ------------------
 
-Every slice has the ports below, labelled on metal in its top cell. The
-baseline leaves SLEEP and SLEEPB unconnected, and the sleep buffer has A in
-place of D and no CLK or Q.
+Every slice has the ports below, in this order, labelled on metal in its top
+cell. The baseline leaves SLEEP, SLEEPB, SAVE, SAVEB and CLAMP unconnected,
+and the sleep buffer has A in place of D and no CLK or Q.
 
 .. list-table::
    :header-rows: 1
@@ -227,6 +245,18 @@ place of D and no CLK or Q.
      - input
      - met2
      - the whole SLEEPB track
+   * - SAVE
+     - input
+     - met2
+     - the whole SAVE track
+   * - SAVEB
+     - input
+     - met2
+     - the whole SAVEB track
+   * - CLAMP
+     - input
+     - met2
+     - the whole CLAMP track
    * - KAPWR
      - inout
      - met3
@@ -255,18 +285,60 @@ A 4-bit column holds bits 0 to 3 from the bottom, bit 0 in R0 at y 0, bit 1 in
 MX with its VPWR rail shared with bit 0, and so on. It is 18.40 by 10.88 um,
 CLASS BLOCK, and is the placeable unit. VGND lies at y 0, 5.44 and 10.88, and
 VPWR at y 2.72 and 8.16, with half rails at the column's bottom and top edges.
-These rail pieces are joined by the level above. CLK, SLEEP, SLEEPB and KAPWR
-are each one piece over the whole column. The ports are CLK, D[0] to D[3],
-SLEEP, SLEEPB, KAPWR, VGND, VPWR and Q[0] to Q[3].
+These rail pieces are joined by the level above. CLK, SLEEP, SLEEPB, SAVE,
+SAVEB, CLAMP and KAPWR are each one piece over the whole column.
 
 Each column is listed as a cell of its own, so that DRC and LVS see its slices
 abutted above and below. The pair ir_col4x2_c2mos is listed as well. It places
 two baseline columns side by side, the second mirrored about the y axis, so
 that DRC and LVS see columns abutted on their sides, with their rails, wells
 and implants merged on the shared edge. Its tracks keep a suffix [0] or [1] for
-the left and right column, its data bits run from D[0] to D[7] and Q[0] to
-Q[7], and its two KAPWR tracks are one port, because the merged wells join
-them.
+the left and right column, and its two KAPWR tracks are one port, because the
+merged wells join them.
+
+The ports of a column and of the pair are given below, in the order of their
+schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Port
+     - Column
+     - Pair
+   * - CLK
+     - CLK
+     - CLK[0], CLK[1]
+   * - D
+     - D[0] to D[3]
+     - D[0] to D[7]
+   * - SLEEP
+     - SLEEP
+     - SLEEP[0], SLEEP[1]
+   * - SLEEPB
+     - SLEEPB
+     - SLEEPB[0], SLEEPB[1]
+   * - SAVE
+     - SAVE
+     - SAVE[0], SAVE[1]
+   * - SAVEB
+     - SAVEB
+     - SAVEB[0], SAVEB[1]
+   * - CLAMP
+     - CLAMP
+     - CLAMP[0], CLAMP[1]
+   * - KAPWR
+     - KAPWR
+     - KAPWR
+   * - VGND
+     - VGND
+     - VGND
+   * - VPWR
+     - VPWR
+     - VPWR
+   * - Q
+     - Q[0] to Q[3]
+     - Q[0] to Q[7]
 
 5. Baseline layout
 ==================

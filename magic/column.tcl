@@ -81,7 +81,7 @@ proc labelColumns {sides width} {
 
     set index [stubPins D $frame::xD 0.895 1.995 input $sides $index]
 
-    foreach track {SLEEP SLEEPB} {
+    foreach track {SLEEP SLEEPB SAVE SAVEB CLAMP} {
         foreach {suffix mirror} $sides {
             set x [columnX [set frame::x$track] $mirror]
             pinPaint $track$suffix metal2 [expr {$x - $t}] 0 [expr {$x + $t}] $top $index input signal

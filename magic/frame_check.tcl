@@ -1,9 +1,10 @@
 # -----------------------------------------------------------------------------
-# frame_check.tcl   keep-out areas of the slice frame
+# frame_check.tcl   keep-out areas and control tracks of the slice frame
 # -----------------------------------------------------------------------------
 #
 # Plain Tcl, for tclsh. It reads a saved slice layout and lists the met2 and
-# met3 shapes that enter the areas a block's supply via stacks need.
+# met3 shapes that enter the areas a block's supply via stacks need, and the
+# parts of the control tracks that no met2 covers.
 
 source [file join [file dirname [file normalize [info script]]] shapes.tcl]
 
@@ -87,6 +88,103 @@ proc framecheck::intrusions {path} {
                     lappend found [list $area $layer {*}[lmap value $rect {format %.3f $value}]]
                 }
             }
+        }
+    }
+    return $found
+}
+
+# =============================================================================
+# Control tracks
+# =============================================================================
+
+# control tracks as name and x of the centre line
+proc framecheck::tracks {} {
+    set result {}
+    foreach name {CLK SLEEP SLEEPB SAVE SAVEB CLAMP} {
+        lappend result $name [set frame::x$name]
+    }
+    return $result
+}
+
+# The part of the box that the rectangles leave uncovered, as the bounding
+# box of the uncovered cells of the grid that their edges cut, or an empty
+# list when the box is covered.
+proc framecheck::uncovered {box rects} {
+    lassign $box left bottom right top
+    set near {}
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        if {$x2 > $left && $x1 < $right && $y2 > $bottom && $y1 < $top} {
+            lappend near $rect
+        }
+    }
+
+    set xs [list $left $right]
+    set ys [list $bottom $top]
+    foreach rect $near {
+        lassign $rect x1 y1 x2 y2
+        foreach x [list $x1 $x2] {
+            if {$x > $left && $x < $right} {
+                lappend xs $x
+            }
+        }
+        foreach y [list $y1 $y2] {
+            if {$y > $bottom && $y < $top} {
+                lappend ys $y
+            }
+        }
+    }
+    set xs [lsort -real -unique $xs]
+    set ys [lsort -real -unique $ys]
+
+    set gap {}
+    foreach x1 [lrange $xs 0 end-1] x2 [lrange $xs 1 end] {
+        if {$x2 - $x1 < 1e-6} continue
+        set cx [expr {($x1 + $x2) / 2.0}]
+        foreach y1 [lrange $ys 0 end-1] y2 [lrange $ys 1 end] {
+            if {$y2 - $y1 < 1e-6} continue
+            set cy [expr {($y1 + $y2) / 2.0}]
+            set covered 0
+            foreach rect $near {
+                lassign $rect rx1 ry1 rx2 ry2
+                if {$cx > $rx1 && $cx < $rx2 && $cy > $ry1 && $cy < $ry2} {
+                    set covered 1
+                    break
+                }
+            }
+            if {$covered} continue
+            if {$gap eq ""} {
+                set gap [list $x1 $y1 $x2 $y2]
+            } else {
+                lassign $gap gx1 gy1 gx2 gy2
+                set gap [list [expr {min($gx1, $x1)}] [expr {min($gy1, $y1)}] \
+                              [expr {max($gx2, $x2)}] [expr {max($gy2, $y2)}]]
+            }
+        }
+    }
+    return $gap
+}
+
+# Tracks that met2 does not cover over their whole width from the bottom
+# edge to the top edge, each as {track x1 y1 x2 y2} of the uncovered part.
+# Any shape that carries met2 counts, so a via cover on a track is part of it.
+proc framecheck::trackGaps {path} {
+    variable metals
+    set layout [readLayout $path]
+    set rects {}
+    dict for {layer shapes} $layout {
+        if {[dict exists $metals $layer] && "met2" in [dict get $metals $layer]} {
+            lappend rects {*}$shapes
+        }
+    }
+
+    set half [expr {$frame::trackWidth / 2.0}]
+    set found {}
+    foreach {name x} [tracks] {
+        set box [list [expr {$x - $half}] 0 [expr {$x + $half}] $frame::height]
+        set gap [uncovered $box $rects]
+        if {$gap ne ""} {
+            lappend found [list $name {*}[lmap value $gap {format %.3f $value}]]
         }
     }
     return $found

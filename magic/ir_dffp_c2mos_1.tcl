@@ -209,9 +209,12 @@ pin CLK    metal2 [expr {$frame::xCLK - $t}]    0 [expr {$frame::xCLK + $t}]    
 pin D      metal2 [expr {$frame::xD - $half}]   0.895 [expr {$frame::xD + $half}] 1.995 2 input signal
 pin SLEEP  metal2 [expr {$frame::xSLEEP - $t}]  0 [expr {$frame::xSLEEP + $t}]  $h 3 input signal
 pin SLEEPB metal2 [expr {$frame::xSLEEPB - $t}] 0 [expr {$frame::xSLEEPB + $t}] $h 4 input signal
-pin KAPWR  metal3 [expr {$frame::xKAPWR - $k}]  0 [expr {$frame::xKAPWR + $k}]  $h 5 inout power
-pin VGND   metal1 0 0 $frame::width $r 6 inout ground
-pin VPWR   metal1 0 [expr {$h - $r}] $frame::width $h 7 inout power
-pin Q      metal2 [expr {$frame::xQ - $half}]   0.415 [expr {$frame::xQ + $half}] 1.515 8 output signal
+pin SAVE   metal2 [expr {$frame::xSAVE - $t}]   0 [expr {$frame::xSAVE + $t}]   $h 5 input signal
+pin SAVEB  metal2 [expr {$frame::xSAVEB - $t}]  0 [expr {$frame::xSAVEB + $t}]  $h 6 input signal
+pin CLAMP  metal2 [expr {$frame::xCLAMP - $t}]  0 [expr {$frame::xCLAMP + $t}]  $h 7 input signal
+pin KAPWR  metal3 [expr {$frame::xKAPWR - $k}]  0 [expr {$frame::xKAPWR + $k}]  $h 8 inout power
+pin VGND   metal1 0 0 $frame::width $r 9 inout ground
+pin VPWR   metal1 0 [expr {$h - $r}] $frame::width $h 10 inout power
+pin Q      metal2 [expr {$frame::xQ - $half}]   0.415 [expr {$frame::xQ + $half}] 1.515 11 output signal
 
 saveSlice $cell

@@ -24,6 +24,9 @@ namespace eval frame {
     variable xCLK          6.21
     variable xSLEEP        7.13
     variable xSLEEPB       7.59
+    variable xSAVE        14.49
+    variable xSAVEB       14.95
+    variable xCLAMP       15.41
     variable xKAPWR       13.57
     variable xQ           17.71
 
@@ -185,7 +188,8 @@ proc drawFrame {} {
     rect nwell 0 $frame::wellBottom $w $h
 
     # control tracks
-    foreach x [list $frame::xCLK $frame::xSLEEP $frame::xSLEEPB] {
+    foreach x [list $frame::xCLK $frame::xSLEEP $frame::xSLEEPB \
+                   $frame::xSAVE $frame::xSAVEB $frame::xCLAMP] {
         m2Track $x
     }
 

@@ -106,7 +106,7 @@ test netlist-not-extracted {a cell without an extracted netlist stops the run} -
 
 test dut-nodes {ports in subcircuit order, held inputs on their own nodes} -body {
     decks::dut ir_dffp_c2mos_1 [cells::get ir_dffp_c2mos_1]
-} -result {clk d sleep sleepb vdd 0 vdd q ir_dffp_c2mos_1}
+} -result {clk d sleep sleepb save saveb clamp vdd 0 vdd q ir_dffp_c2mos_1}
 
 test storage-levels {latch nodes of the baseline with the clock high} -body {
     cells::storage [cells::get ir_dffp_c2mos_1] 1 0 1
@@ -168,7 +168,7 @@ test set-load-column {every output of a column gets the load} -body {
 
 test column-nodes {a column's bits get nodes of their own, in bit order} -body {
     decks::dut ir_col4_c2mos [cells::get ir_col4_c2mos]
-} -result {clk data0 data1 data2 data3 sleep sleepb vdd 0 vdd q0 q1 q2 q3 ir_col4_c2mos}
+} -result {clk data0 data1 data2 data3 sleep sleepb save saveb clamp vdd 0 vdd q0 q1 q2 q3 ir_col4_c2mos}
 
 test column-suffixes {one bit has no suffix, a column one for each output} -body {
     list [cells::suffixes [cells::get ir_dffp_c2mos_1]] [cells::suffixes [cells::get ir_col4_c2mos]]
@@ -257,7 +257,7 @@ test leakage-two-cells {a second cell's copies are named after its place, its re
     set text [decks::leakage {ir_dffp_c2mos_1 ir_col4_c2mos} $corner [list $netlist]]
     list [regexp -line {^x_c1_clk0_d1_q0 } $text] [regexp -line {^x_clk0_d1_q0 } $text] \
         [regexp -all -line {^echo @@cell } $text] [regexp -all -line {^vhold_} $text]
-} -result {1 1 2 2}
+} -result {1 1 2 5}
 
 test leakage-held-conflict {cells that hold an input at different levels fail} -body {
     set corner [dict get [corners::read [case limits.toml]] tt]
@@ -425,6 +425,9 @@ set pin_charges {
     charge_clk_rise         -1.8e-15  charge_clk_fall          7.2e-15
     charge_sleep_rise       -9e-16    charge_sleep_fall        2.7e-15
     charge_sleepb_rise      -4.5e-15  charge_sleepb_fall       1.08e-14
+    charge_save_rise        -1.8e-15  charge_save_fall         3.6e-15
+    charge_saveb_rise       -2.7e-15  charge_saveb_fall        9e-16
+    charge_clamp_rise       -7.2e-15  charge_clamp_fall        5.4e-15
 }
 
 proc capacitances {values} {
@@ -437,7 +440,7 @@ proc capacitances {values} {
 
 test pin-capacitances {every pin and edge, D at the greater clock level, low for rise and high for fall} -body {
     capacitances $pin_charges
-} -result {D {rise 2e-15 fall 3e-15} CLK {rise 1e-15 fall 4e-15} SLEEP {rise 5e-16 fall 1.5e-15} SLEEPB {rise 2.5e-15 fall 6e-15}}
+} -result {D {rise 2e-15 fall 3e-15} CLK {rise 1e-15 fall 4e-15} SLEEP {rise 5e-16 fall 1.5e-15} SLEEPB {rise 2.5e-15 fall 6e-15} SAVE {rise 1e-15 fall 2e-15} SAVEB {rise 1.5e-15 fall 5e-16} CLAMP {rise 4e-15 fall 3e-15}}
 
 test pin-capacitances-missing {a missing fall charge fails} -body {
     capacitances [dict remove $pin_charges charge_clk_fall]

@@ -537,6 +537,13 @@ test rst-table {the document holds every figure of both cells side by side} -bod
         [regexp -line {^   Ratio +0\.781$} $text]
 } -result {1 1 1}
 
+test rst-held {the held inputs of the baseline read as one list} -body {
+    set corners [corners::read [file join $root signoff retention.limits.toml]]
+    set text [regsub -all {\s+} [datasheet::rst "hand-written case" [case_rows] $corners] " "]
+    regexp {held inputs of the baseline are ([^.]*)\.} $text -> held
+    set held
+} -result {SLEEP low, SLEEPB high, SAVE low, SAVEB high and CLAMP low}
+
 test rst-missing-corner {a cell without every corner fails} -body {
     set corners [corners::read [file join $root signoff retention.limits.toml]]
     datasheet::rst "hand-written case" [lrange [case_rows] 0 2] $corners

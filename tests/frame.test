@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# frame.test   keep-out areas of the slice frame
+# frame.test   keep-out areas and control tracks of the slice frame
 # -----------------------------------------------------------------------------
 
 package require tcltest
@@ -15,6 +15,10 @@ proc intrusions {name} {
     return [framecheck::intrusions [file join $::cases $name]]
 }
 
+proc trackGaps {name} {
+    return [framecheck::trackGaps [file join $::cases $name]]
+}
+
 # =============================================================================
 # Committed slices
 # =============================================================================
@@ -26,6 +30,9 @@ foreach path [lsort [glob -nocomplain [file join $root cells ir_dffp_* ir_dffp_*
     set slice [file rootname [file tail $path]]
     test slice-$slice "$slice keeps the supply via column and the KAPWR stack band clear" -body {
         framecheck::intrusions $path
+    } -result {}
+    test tracks-$slice "$slice carries all six control tracks from edge to edge" -body {
+        framecheck::trackGaps $path
     } -result {}
 }
 
@@ -60,6 +67,34 @@ test kapwr-stack-past {a stack pad 0.005 um into the band is caught} -body {
 test kapwr-stack-edge {a stack pad ending on the band passes} -body {
     intrusions kapwr_stack_clear.mag
 } -result {}
+
+# =============================================================================
+# Control tracks
+# =============================================================================
+
+test tracks-whole {tracks in pieces, joined by via covers and touched by a wire, pass} -body {
+    trackGaps tracks_whole.mag
+} -result {}
+
+test track-short {a track 0.005 um short of the top edge is caught} -body {
+    trackGaps track_short.mag
+} -result {{SAVEB 14.880 2.715 15.020 2.720}}
+
+test track-shifted {a track 0.005 um right of its x is caught} -body {
+    trackGaps track_shifted.mag
+} -result {{CLAMP 15.340 0.000 15.345 2.720}}
+
+test track-missing {a missing track is caught} -body {
+    trackGaps track_missing.mag
+} -result {{SAVE 14.420 0.000 14.560 2.720}}
+
+test track-garbled {a track with a coordinate that is not a whole number fails} -body {
+    trackGaps track_garbled.mag
+} -returnCodes error -match glob -result {*line 8: not a coordinate: rect 1504 0 1532 5.44}
+
+test track-missing-file {a missing layout fails the track check} -body {
+    trackGaps none.mag
+} -returnCodes error -match glob -result {no layout file *none.mag}
 
 # =============================================================================
 # Bad input

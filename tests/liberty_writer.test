@@ -53,7 +53,8 @@ proc column_cell {} {
     set results [dict get $slice results]
     set delay [dict create]
     set capacitance [dict create CLK {rise 3.1e-14 fall 2.8e-14} SLEEP {rise 5e-16 fall 5e-16} \
-        SLEEPB {rise 5e-16 fall 5e-16}]
+        SLEEPB {rise 5e-16 fall 5e-16} SAVE {rise 5e-16 fall 5e-16} SAVEB {rise 5e-16 fall 5e-16} \
+        CLAMP {rise 5e-16 fall 5e-16}]
     set scale 1.0
     foreach output [dict get $cell output] data [dict get $cell data] {
         dict set delay $output [dict map {group table} [dict get $results delay Q] {

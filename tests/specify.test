@@ -318,6 +318,6 @@ test model-ports {the model's ports with USE_POWER_PINS follow the CDL} -body {
     regexp -line {^\.SUBCKT\s+ir_dffp_c2mos_1\s+(.*)$} \
         [read_text [file join $root cells ir_dffp_c2mos_1 ir_dffp_c2mos_1.cdl]] -> subckt
     list $ports [expr {$ports eq [string trim $subckt]}]
-} -result {{CLK D SLEEP SLEEPB KAPWR VGND VPWR Q} 1}
+} -result {{CLK D SLEEP SLEEPB SAVE SAVEB CLAMP KAPWR VGND VPWR Q} 1}
 
 cleanupTests

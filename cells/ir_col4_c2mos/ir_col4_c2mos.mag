@@ -18,6 +18,9 @@ rect 112 179 164 399
 rect 1228 0 1256 2176
 rect 1412 0 1440 2176
 rect 1504 0 1532 2176
+rect 2884 0 2912 2176
+rect 2976 0 3004 2176
+rect 3068 0 3096 2176
 rect 3516 1873 3568 2093
 rect 3516 1171 3568 1391
 rect 3516 785 3568 1005
@@ -55,26 +58,32 @@ rlabel metal2 1412 0 1440 2176 0 SLEEP
 port 6 nsew signal input
 rlabel metal2 1504 0 1532 2176 0 SLEEPB
 port 7 nsew signal input
+rlabel metal2 2884 0 2912 2176 0 SAVE
+port 8 nsew signal input
+rlabel metal2 2976 0 3004 2176 0 SAVEB
+port 9 nsew signal input
+rlabel metal2 3068 0 3096 2176 0 CLAMP
+port 10 nsew signal input
 rlabel metal3 2654 0 2774 2176 0 KAPWR
-port 8 nsew power bidirectional
+port 11 nsew power bidirectional
 rlabel metal1 0 0 3680 48 0 VGND
-port 9 nsew ground bidirectional
+port 12 nsew ground bidirectional
 rlabel metal1 0 1040 3680 1136 0 VGND
-port 9 nsew ground bidirectional
+port 12 nsew ground bidirectional
 rlabel metal1 0 2128 3680 2176 0 VGND
-port 9 nsew ground bidirectional
+port 12 nsew ground bidirectional
 rlabel metal1 0 496 3680 592 0 VPWR
-port 10 nsew power bidirectional
+port 13 nsew power bidirectional
 rlabel metal1 0 1584 3680 1680 0 VPWR
-port 10 nsew power bidirectional
+port 13 nsew power bidirectional
 rlabel metal2 3516 83 3568 303 0 Q[0]
-port 11 nsew signal output
-rlabel metal2 3516 785 3568 1005 0 Q[1]
-port 12 nsew signal output
-rlabel metal2 3516 1171 3568 1391 0 Q[2]
-port 13 nsew signal output
-rlabel metal2 3516 1873 3568 2093 0 Q[3]
 port 14 nsew signal output
+rlabel metal2 3516 785 3568 1005 0 Q[1]
+port 15 nsew signal output
+rlabel metal2 3516 1171 3568 1391 0 Q[2]
+port 16 nsew signal output
+rlabel metal2 3516 1873 3568 2093 0 Q[3]
+port 17 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 3680 2176
 string LEFclass BLOCK

@@ -12,6 +12,9 @@ module ir_col4_c2mos (
     D,
     SLEEP,
     SLEEPB,
+    SAVE,
+    SAVEB,
+    CLAMP,
 `ifdef USE_POWER_PINS
     KAPWR,
     VGND,
@@ -25,6 +28,9 @@ module ir_col4_c2mos (
     input  wire [3:0] D;
     input  wire       SLEEP;
     input  wire       SLEEPB;
+    input  wire       SAVE;
+    input  wire       SAVEB;
+    input  wire       CLAMP;
 `ifdef USE_POWER_PINS
     input  wire       KAPWR;
     input  wire       VGND;
@@ -32,8 +38,9 @@ module ir_col4_c2mos (
 `endif
     output reg  [3:0] Q;
 
-    // Each bit is one baseline slice, with SLEEP and SLEEPB as feed-through
-    // tracks that drive nothing. The supply pins are ports only.
+    // Each bit is one baseline slice, with SLEEP, SLEEPB, SAVE, SAVEB and
+    // CLAMP as feed-through tracks that drive nothing. The supply pins are
+    // ports only.
 
     // toggled by a failed timing check of one bit
     reg notifier_0, notifier_1, notifier_2, notifier_3;
@@ -67,7 +74,7 @@ module ir_col4_c2mos (
     // Liberty by char/specify.tcl, which writes a separate generated copy.
     // specify from Liberty: begin
     specify
-        (posedge CLK *> (Q +: D)) = (0.190, 0.289);
+        (posedge CLK *> (Q +: D)) = (0.191, 0.289);
         $setuphold(posedge CLK, posedge D[0], 0.242, 0.007, notifier_0);
         $setuphold(posedge CLK, negedge D[0], 0.404, -0.151, notifier_0);
         $setuphold(posedge CLK, posedge D[1], 0.242, 0.007, notifier_1);

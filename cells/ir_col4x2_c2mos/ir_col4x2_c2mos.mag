@@ -18,6 +18,9 @@ rect 112 179 164 399
 rect 1228 0 1256 2176
 rect 1412 0 1440 2176
 rect 1504 0 1532 2176
+rect 2884 0 2912 2176
+rect 2976 0 3004 2176
+rect 3068 0 3096 2176
 rect 3516 1873 3568 2093
 rect 3792 1873 3844 2093
 rect 3516 1171 3568 1391
@@ -26,6 +29,9 @@ rect 3516 785 3568 1005
 rect 3792 785 3844 1005
 rect 3516 83 3568 303
 rect 3792 83 3844 303
+rect 4264 0 4292 2176
+rect 4356 0 4384 2176
+rect 4448 0 4476 2176
 rect 5828 0 5856 2176
 rect 5920 0 5948 2176
 rect 6104 0 6132 2176
@@ -73,36 +79,48 @@ rlabel metal2 1504 0 1532 2176 0 SLEEPB[0]
 port 13 nsew signal input
 rlabel metal2 5828 0 5856 2176 0 SLEEPB[1]
 port 14 nsew signal input
+rlabel metal2 2884 0 2912 2176 0 SAVE[0]
+port 15 nsew signal input
+rlabel metal2 4448 0 4476 2176 0 SAVE[1]
+port 16 nsew signal input
+rlabel metal2 2976 0 3004 2176 0 SAVEB[0]
+port 17 nsew signal input
+rlabel metal2 4356 0 4384 2176 0 SAVEB[1]
+port 18 nsew signal input
+rlabel metal2 3068 0 3096 2176 0 CLAMP[0]
+port 19 nsew signal input
+rlabel metal2 4264 0 4292 2176 0 CLAMP[1]
+port 20 nsew signal input
 rlabel metal3 2654 0 2774 2176 0 KAPWR
-port 15 nsew power bidirectional
+port 21 nsew power bidirectional
 rlabel metal3 4586 0 4706 2176 0 KAPWR
-port 15 nsew power bidirectional
+port 21 nsew power bidirectional
 rlabel metal1 0 0 7360 48 0 VGND
-port 16 nsew ground bidirectional
+port 22 nsew ground bidirectional
 rlabel metal1 0 1040 7360 1136 0 VGND
-port 16 nsew ground bidirectional
+port 22 nsew ground bidirectional
 rlabel metal1 0 2128 7360 2176 0 VGND
-port 16 nsew ground bidirectional
+port 22 nsew ground bidirectional
 rlabel metal1 0 496 7360 592 0 VPWR
-port 17 nsew power bidirectional
+port 23 nsew power bidirectional
 rlabel metal1 0 1584 7360 1680 0 VPWR
-port 17 nsew power bidirectional
+port 23 nsew power bidirectional
 rlabel metal2 3516 83 3568 303 0 Q[0]
-port 18 nsew signal output
-rlabel metal2 3516 785 3568 1005 0 Q[1]
-port 19 nsew signal output
-rlabel metal2 3516 1171 3568 1391 0 Q[2]
-port 20 nsew signal output
-rlabel metal2 3516 1873 3568 2093 0 Q[3]
-port 21 nsew signal output
-rlabel metal2 3792 83 3844 303 0 Q[4]
-port 22 nsew signal output
-rlabel metal2 3792 785 3844 1005 0 Q[5]
-port 23 nsew signal output
-rlabel metal2 3792 1171 3844 1391 0 Q[6]
 port 24 nsew signal output
-rlabel metal2 3792 1873 3844 2093 0 Q[7]
+rlabel metal2 3516 785 3568 1005 0 Q[1]
 port 25 nsew signal output
+rlabel metal2 3516 1171 3568 1391 0 Q[2]
+port 26 nsew signal output
+rlabel metal2 3516 1873 3568 2093 0 Q[3]
+port 27 nsew signal output
+rlabel metal2 3792 83 3844 303 0 Q[4]
+port 28 nsew signal output
+rlabel metal2 3792 785 3844 1005 0 Q[5]
+port 29 nsew signal output
+rlabel metal2 3792 1171 3844 1391 0 Q[6]
+port 30 nsew signal output
+rlabel metal2 3792 1873 3844 2093 0 Q[7]
+port 31 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 7360 2176
 string LEFclass BLOCK

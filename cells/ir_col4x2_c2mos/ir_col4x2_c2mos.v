@@ -10,6 +10,9 @@ module ir_col4x2_c2mos (
     D,
     SLEEP,
     SLEEPB,
+    SAVE,
+    SAVEB,
+    CLAMP,
 `ifdef USE_POWER_PINS
     KAPWR,
     VGND,
@@ -22,6 +25,9 @@ module ir_col4x2_c2mos (
     input  wire [7:0] D;
     input  wire [1:0] SLEEP;
     input  wire [1:0] SLEEPB;
+    input  wire [1:0] SAVE;
+    input  wire [1:0] SAVEB;
+    input  wire [1:0] CLAMP;
 `ifdef USE_POWER_PINS
     input  wire       KAPWR;
     input  wire       VGND;
@@ -34,6 +40,9 @@ module ir_col4x2_c2mos (
         .D      (D[3:0]),
         .SLEEP  (SLEEP[0]),
         .SLEEPB (SLEEPB[0]),
+        .SAVE   (SAVE[0]),
+        .SAVEB  (SAVEB[0]),
+        .CLAMP  (CLAMP[0]),
 `ifdef USE_POWER_PINS
         .KAPWR  (KAPWR),
         .VGND   (VGND),
@@ -47,6 +56,9 @@ module ir_col4x2_c2mos (
         .D      (D[7:4]),
         .SLEEP  (SLEEP[1]),
         .SLEEPB (SLEEPB[1]),
+        .SAVE   (SAVE[1]),
+        .SAVEB  (SAVEB[1]),
+        .CLAMP  (CLAMP[1]),
 `ifdef USE_POWER_PINS
         .KAPWR  (KAPWR),
         .VGND   (VGND),

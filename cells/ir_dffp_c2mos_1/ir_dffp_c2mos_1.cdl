@@ -2,11 +2,12 @@
 * ir_dffp_c2mos_1.cdl   C2MOS master-slave flip-flop, baseline slice
 * -----------------------------------------------------------------------------
 *
-* Written from the circuit, never from the layout. SLEEP and SLEEPB are
-* feed-through tracks and touch no device. Every pfet body is on KAPWR,
-* because every n-well of the library is tied to the always-on supply.
+* Written from the circuit, never from the layout. SLEEP, SLEEPB, SAVE,
+* SAVEB and CLAMP are feed-through tracks and touch no device. Every pfet
+* body is on KAPWR, because every n-well of the library is tied to the
+* always-on supply.
 
-.SUBCKT ir_dffp_c2mos_1 CLK D SLEEP SLEEPB KAPWR VGND VPWR Q
+.SUBCKT ir_dffp_c2mos_1 CLK D SLEEP SLEEPB SAVE SAVEB CLAMP KAPWR VGND VPWR Q
 
 * clock inverter
 XP0  clkb  CLK   VPWR  KAPWR  sky130_fd_pr__pfet_01v8  W=0.7  L=0.15

@@ -621,6 +621,9 @@ rect 2678 374 2750 391
 rect 2678 318 2686 374
 rect 2742 318 2750 374
 rect 2678 301 2750 318
+rect 2884 0 2912 544
+rect 2976 0 3004 544
+rect 3068 0 3096 544
 rect 3516 214 3568 303
 rect 3516 83 3568 162
 << via2 >>
@@ -643,14 +646,20 @@ rlabel metal2 1412 0 1440 544 0 SLEEP
 port 3 nsew signal input
 rlabel metal2 1504 0 1532 544 0 SLEEPB
 port 4 nsew signal input
+rlabel metal2 2884 0 2912 544 0 SAVE
+port 5 nsew signal input
+rlabel metal2 2976 0 3004 544 0 SAVEB
+port 6 nsew signal input
+rlabel metal2 3068 0 3096 544 0 CLAMP
+port 7 nsew signal input
 rlabel metal3 2654 0 2774 544 0 KAPWR
-port 5 nsew power bidirectional
+port 8 nsew power bidirectional
 rlabel metal1 0 0 3680 48 0 VGND
-port 6 nsew ground bidirectional
+port 9 nsew ground bidirectional
 rlabel metal1 0 496 3680 544 0 VPWR
-port 7 nsew power bidirectional
+port 10 nsew power bidirectional
 rlabel metal2 3516 83 3568 303 0 Q
-port 8 nsew signal output
+port 11 nsew signal output
 << properties >>
 string MASKHINTS_NSDM 0 0 2668 203 2760 0 3680 203 2668 279 2760 544
 string MASKHINTS_PSDM 0 271 2668 544 2760 271 3680 544 2668 0 2760 195

@@ -12,6 +12,9 @@ module ir_dffp_c2mos_1 (
     D,
     SLEEP,
     SLEEPB,
+    SAVE,
+    SAVEB,
+    CLAMP,
 `ifdef USE_POWER_PINS
     KAPWR,
     VGND,
@@ -25,6 +28,9 @@ module ir_dffp_c2mos_1 (
     input  wire D;
     input  wire SLEEP;
     input  wire SLEEPB;
+    input  wire SAVE;
+    input  wire SAVEB;
+    input  wire CLAMP;
 `ifdef USE_POWER_PINS
     input  wire KAPWR;
     input  wire VGND;
@@ -32,9 +38,9 @@ module ir_dffp_c2mos_1 (
 `endif
     output reg  Q;
 
-    // SLEEP and SLEEPB are feed-through tracks of the baseline and drive
-    // nothing. The supply pins are ports only, and their levels are not
-    // checked.
+    // SLEEP, SLEEPB, SAVE, SAVEB and CLAMP are feed-through tracks of the
+    // baseline and drive nothing. The supply pins are ports only, and their
+    // levels are not checked.
 
     // toggled by a failed timing check
     reg notifier;
@@ -56,7 +62,7 @@ module ir_dffp_c2mos_1 (
     // char/specify.tcl, which writes a separate generated copy.
     // specify from Liberty: begin
     specify
-        (posedge CLK => (Q +: D)) = (0.190, 0.290);
+        (posedge CLK => (Q +: D)) = (0.191, 0.290);
         $setuphold(posedge CLK, posedge D, 0.242, 0.007, notifier);
         $setuphold(posedge CLK, negedge D, 0.404, -0.152, notifier);
     endspecify

@@ -11,6 +11,9 @@ module ir_col4_c2mos (
     D,
     SLEEP,
     SLEEPB,
+    SAVE,
+    SAVEB,
+    CLAMP,
 `ifdef USE_POWER_PINS
     KAPWR,
     VGND,
@@ -24,6 +27,9 @@ module ir_col4_c2mos (
     input  wire [3:0] D;
     input  wire       SLEEP;
     input  wire       SLEEPB;
+    input  wire       SAVE;
+    input  wire       SAVEB;
+    input  wire       CLAMP;
 `ifdef USE_POWER_PINS
     input  wire       KAPWR;
     input  wire       VGND;
@@ -31,8 +37,9 @@ module ir_col4_c2mos (
 `endif
     output reg  [3:0] Q;
 
-    // Each bit is one baseline slice, with SLEEP and SLEEPB as feed-through
-    // tracks that drive nothing. The supply pins are ports only.
+    // Each bit is one baseline slice, with SLEEP, SLEEPB, SAVE, SAVEB and
+    // CLAMP as feed-through tracks that drive nothing. The supply pins are
+    // ports only.
 
     // toggled by a failed timing check of one bit
     reg notifier_0, notifier_1, notifier_2, notifier_3;

@@ -11,6 +11,9 @@ module ir_dffp_c2mos_1 (
     D,
     SLEEP,
     SLEEPB,
+    SAVE,
+    SAVEB,
+    CLAMP,
 `ifdef USE_POWER_PINS
     KAPWR,
     VGND,
@@ -24,6 +27,9 @@ module ir_dffp_c2mos_1 (
     input  wire D;
     input  wire SLEEP;
     input  wire SLEEPB;
+    input  wire SAVE;
+    input  wire SAVEB;
+    input  wire CLAMP;
 `ifdef USE_POWER_PINS
     input  wire KAPWR;
     input  wire VGND;
@@ -31,9 +37,9 @@ module ir_dffp_c2mos_1 (
 `endif
     output reg  Q;
 
-    // SLEEP and SLEEPB are feed-through tracks of the baseline and drive
-    // nothing. The supply pins are ports only, and their levels are not
-    // checked.
+    // SLEEP, SLEEPB, SAVE, SAVEB and CLAMP are feed-through tracks of the
+    // baseline and drive nothing. The supply pins are ports only, and their
+    // levels are not checked.
 
     // toggled by a failed timing check
     reg notifier;

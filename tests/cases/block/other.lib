@@ -53,6 +53,18 @@ library ("block_test_other") {
             direction : input;
             capacitance : 0.002;
         }
+        pin ("SAVE") {
+            direction : input;
+            capacitance : 0.002;
+        }
+        pin ("SAVEB") {
+            direction : input;
+            capacitance : 0.002;
+        }
+        pin ("CLAMP") {
+            direction : input;
+            capacitance : 0.002;
+        }
         bus ("Q") {
             bus_type : "bus_4";
             direction : output;

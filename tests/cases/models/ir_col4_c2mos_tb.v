@@ -15,6 +15,9 @@ module ir_col4_c2mos_tb;
         .D      (D),
         .SLEEP  (1'b0),
         .SLEEPB (1'b1),
+        .SAVE   (1'b0),
+        .SAVEB  (1'b1),
+        .CLAMP  (1'b0),
 `ifdef USE_POWER_PINS
         .KAPWR  (1'b1),
         .VGND   (1'b0),

@@ -15,6 +15,9 @@ module ir_col4x2_c2mos_tb;
         .D      (D),
         .SLEEP  (2'b00),
         .SLEEPB (2'b11),
+        .SAVE   (2'b00),
+        .SAVEB  (2'b11),
+        .CLAMP  (2'b00),
 `ifdef USE_POWER_PINS
         .KAPWR  (1'b1),
         .VGND   (1'b0),
