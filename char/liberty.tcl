@@ -268,12 +268,14 @@ proc liberty_writer::flip_flop {cell corner} {
         $energy $slews [dict get $energies clock_rise] [dict get $energies clock_fall]]
     lappend lines "        \}"
 
-    # data, with its constraints
+    # Data, with its constraints. The data energy is measured with the clock
+    # low, where the master is transparent. With the clock high a data edge
+    # moves almost nothing, so the energy is stated for the low clock alone.
     set constraints [dict get $results constraint]
     set bodies {}
     foreach data $data_pins {
         set pin [input_pin $data false [dict get $capacitance $data] $max_slew \
-            $energy $slews [dict get $energies data_rise] [dict get $energies data_fall]]
+            $energy $slews [dict get $energies data_rise] [dict get $energies data_fall] "!$clock"]
         foreach {type kind} {setup_rising setup hold_rising hold} {
             lappend pin "            timing () \{"
             lappend pin "                related_pin : \"$clock\";"
@@ -334,7 +336,7 @@ proc liberty_writer::flip_flop {cell corner} {
 }
 
 # Opening lines of a clock or data pin with its internal energy, in J.
-proc liberty_writer::input_pin {pin clock edges max_slew template slews rise fall} {
+proc liberty_writer::input_pin {pin clock edges max_slew template slews rise fall {when {}}} {
     set lines [list "        pin (\"$pin\") \{" "            direction : input;"]
     if {$clock} {
         lappend lines "            clock : true;"
@@ -344,6 +346,9 @@ proc liberty_writer::input_pin {pin clock edges max_slew template slews rise fal
     lappend lines "            related_power_pin : \"VPWR\";"
     lappend lines "            related_ground_pin : \"VGND\";"
     lappend lines "            internal_power () \{"
+    if {$when ne ""} {
+        lappend lines "                when : \"$when\";"
+    }
     lappend lines [table 16 rise_power $template $slews [scaled $rise 1e12]]
     lappend lines [table 16 fall_power $template $slews [scaled $fall 1e12]]
     lappend lines "            \}"

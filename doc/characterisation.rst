@@ -104,7 +104,9 @@ figures are defined below.
        window. The CLK groups hold a clock edge that does not move Q, the D
        groups a D edge with CLK low. The Q group holds a clock edge that
        moves Q, less the energy of the clock edge alone and, for a rising Q,
-       less the load's C times VDD squared.
+       less the load's C times VDD squared. The D groups carry the condition
+       !CLK, because a D edge with CLK high moves only the master's input
+       stage and costs about 0.7 fJ for a rise and a fall at tt.
 
 2.1 Columns
 -----------
@@ -233,19 +235,20 @@ that cell's Liberty, so the column model does not instance the slice model.
 5. Column data energy, second source
 ------------------------------------
 
-signoff's arcs check finds 0.66 to 0.79 fJ for each D bit of the column,
-where the column's Liberty holds 39.06 fJ at tt (rise and fall together, at
-a 10 ps transition). The supply currents of signoff's own deck integrate to
-15.5 fJ over the window in which only D[0] rises with CLK low, so the check's
-figure is taken as a fault of the tool and the item is listed as open.
+Each D bit of the column holds 39.06 fJ at tt in its Liberty (rise and fall
+together, at a 10 ps transition). While the D groups carried no condition,
+signoff's arcs check was free to move D with CLK high and found 0.66 to 0.79
+fJ, so the item was listed as open. With the condition !CLK the check finds
+39.27 to 39.47 fJ at tt and 32.64 to 32.72 fJ at ss_hot, where the Liberty
+holds 32.57 fJ.
 
-``make column-energy`` stands in. It runs the extracted column at tt with CLK
-low and D[0] alone rising and then falling at a 0.04 ns transition, with the
-other bits held at 0, and compares the supply energy of each window, less
-leakage, with the D[0] rise_power and fall_power of the committed typical
-Liberty. Each edge must agree within 10%, which catches a share by the wrong
-number of bits and a swap of the edges, which differ by a factor of about
-1.5. The run of 2026-12-20 gave the figures below.
+``make column-energy`` is a second source. It runs the extracted column at
+tt with CLK low and D[0] alone rising and then falling at a 0.04 ns
+transition, with the other bits held at 0, and compares the supply energy of
+each window, less leakage, with the D[0] rise_power and fall_power of the
+committed typical Liberty. Each edge must agree within 10%, which catches a
+share by the wrong number of bits and a swap of the edges, which differ by a
+factor of about 1.5. The run of 2026-12-20 gave the figures below.
 
 .. list-table::
    :header-rows: 1

@@ -190,6 +190,13 @@ test library-input-power {each input pin's rise and fall power in pJ from its ow
     set result
 } -result {CLK rise_power {-0.002 -0.003} CLK fall_power {0.025 0.024} D rise_power {0.016 0.015} D fall_power {0.023 0.022}}
 
+test library-data-power-when {data energy is stated for the low clock, clock energy for every state} -body {
+    set text [small_library]
+    list [regexp {pin \("D"\) \{[^\}]*internal_power \(\) \{\s+when : "!CLK";\s+rise_power} $text] \
+        [regexp {pin \("CLK"\) \{[^\}]*internal_power \(\) \{\s+rise_power} $text] \
+        [regexp -all {when : "!CLK";\s+rise_power} [column_library]]
+} -result {1 1 5}
+
 test library-indices-differ {cells with other table indices fail} -body {
     set first [small_cell]
     set second [small_cell]

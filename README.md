@@ -17,7 +17,7 @@ cell, and the 4-bit column is the macro that a block places.
 | Cell | Function | Size (um) | State |
 | --- | --- | --- | --- |
 | ir_dffp_c2mos_1 | Static C2MOS master-slave flip-flop without sleep, the baseline | 18.40 x 2.72 | drawn, Liberty at tt and ss_hot, Verilog model; drawn and models checks pass |
-| ir_col4_c2mos | 4-bit column of the baseline slice | 18.40 x 10.88 | drawn, Liberty at tt and ss_hot, Verilog model; drawn and models checks pass but the energy of D, which is open as a fault of signoff |
+| ir_col4_c2mos | 4-bit column of the baseline slice | 18.40 x 10.88 | drawn, Liberty at tt and ss_hot, Verilog model; drawn and models checks pass |
 | ir_col4x2_c2mos | Two baseline columns side by side, the second mirrored, for the checks of the shared edge | 36.80 x 10.88 | drawn, Verilog model of two columns; drawn and logic checks pass |
 
 The slice frame (rails, tracks, taps, wells, pins and the supply via column)
