@@ -13,14 +13,26 @@ module acc8 (
     wire [7:0] sum = acc + sample;
     wire [7:0] next_acc = clear ? sample : (load ? sum : acc);
 
-    // The baseline columns leave SLEEP and SLEEPB unused, so they are tied
-    // to their inactive levels rather than left floating on the tracks.
+    // The baseline columns leave the five sleep tracks unused, so they are
+    // tied to their inactive levels rather than left floating.
     wire sleep;
     wire sleep_b;
+    wire save;
+    wire save_b;
+    wire clamp;
 
     sky130_fd_sc_hd__conb_1 sleep_tie (
         .HI (sleep_b),
         .LO (sleep)
+    );
+
+    sky130_fd_sc_hd__conb_1 save_tie (
+        .HI (save_b),
+        .LO (save)
+    );
+
+    sky130_fd_sc_hd__conb_1 clamp_tie (
+        .LO (clamp)
     );
 
     // state bits
@@ -29,6 +41,9 @@ module acc8 (
         .D      (next_acc[3:0]),
         .SLEEP  (sleep),
         .SLEEPB (sleep_b),
+        .SAVE   (save),
+        .SAVEB  (save_b),
+        .CLAMP  (clamp),
         .Q      (acc[3:0])
     );
 
@@ -37,6 +52,9 @@ module acc8 (
         .D      (next_acc[7:4]),
         .SLEEP  (sleep),
         .SLEEPB (sleep_b),
+        .SAVE   (save),
+        .SAVEB  (save_b),
+        .CLAMP  (clamp),
         .Q      (acc[7:4])
     );
 

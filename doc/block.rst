@@ -16,8 +16,10 @@ Verilog and placed as fixed macros, and its logic is the kit's
 sky130_fd_sc_hd cells after synthesis. On each rising edge of clk the state
 takes the sum of the state and the sample when load is high, the sample alone
 when clear is high, and keeps its value otherwise. The sum wraps at 8 bits.
-The columns' SLEEP and SLEEPB tracks are unused by the baseline slice and are
-tied low and high by sky130_fd_sc_hd__conb_1 cells.
+The baseline slice leaves the columns' SLEEP, SLEEPB, SAVE, SAVEB and CLAMP
+tracks unused. They are tied to their inactive levels by
+sky130_fd_sc_hd__conb_1 cells, with SLEEP, SAVE and CLAMP low and SLEEPB and
+SAVEB high.
 
 The ports are given below.
 
@@ -218,10 +220,11 @@ reaches the grid (PSM-0069).
 5. Results
 ----------
 
-The figures of this section come from the run of 2026-12-20T12:49Z, ``make
+The figures of this section come from the run of 2026-12-20T19:24Z, ``make
 block`` with an empty build/block and the committed tt Liberty
 iron_retain__tt_027C_1v80, whose column tables the block uses. The flow ran
-on cores 0 and 1 and took 62 s.
+on cores 2 and 3, with ``BLOCK_TASKSET="taskset -c 2,3"`` on the make command
+line, and its steps took 61 s.
 
 The block holds the cells below.
 
@@ -261,13 +264,13 @@ The block holds the cells below.
      - 3
      - clock tree
    * - sky130_fd_sc_hd__conb_1
-     - 4
-     - SLEEP and SLEEPB ties, one for each column pin
+     - 10
+     - ties of the five sleep tracks, one for each column pin
    * - sky130_fd_sc_hd__tapvpwrvgnd_1
      - 56
      - taps, 18 of them in bare row pieces
    * - sky130_fd_sc_hd__fill_1, fill_2, fill_4, fill_8
-     - 60, 61, 54, 161
+     - 62, 63, 54, 158
      - fill
 
 The figures of the run are given below.
@@ -283,17 +286,17 @@ The figures of the run are given below.
    * - Core area
      - 3468.3 um2
    * - Cell area, fill excluded
-     - 1038.5 um2 (columns 400.4 um2, kit cells 638.1 um2)
+     - 1061.0 um2 (columns 400.4 um2, kit cells 660.6 um2)
    * - Utilisation of the core
-     - 29.9%
+     - 30.6%
    * - Worst setup slack at tt, period 10.0 ns
-     - 4.98 ns, from sample[1] to D of column_high
+     - 5.04 ns, from sample[0] to D of column_high
    * - Worst setup slack between registers
-     - 6.86 ns
+     - 6.90 ns
    * - Worst hold slack at tt
-     - 0.49 ns
+     - 0.48 ns
    * - Routed wire length
-     - 1383 um (met1 553, met2 700, met3 129)
+     - 1446 um (met1 581, met2 734, met3 130)
    * - Routing and antenna violations
      - none
 
