@@ -36,8 +36,8 @@ delay and energy compare directly. The topologies are listed below.
 
 The sleep devices of ir_dffp_sleep_1 follow Figure 3.1 of Novel
 Energy-Efficient Leakage Current Minimization Techniques for CMOS VLSI
-Circuits (P. Lakshmikanthan, 2007). The buffer ir_sleepbuf_1 drives the SLEEP
-and SLEEPB tracks of a column from KAPWR. The kit's
+Circuits (P. Lakshmikanthan, 2007). The buffer ir_sleepbuf_1 drives the SLEEP,
+SLEEPB, SAVE, SAVEB and CLAMP tracks of a column from KAPWR. The kit's
 sky130_fd_sc_hd__dfxtp_1 is run on the same benches as the reference cell.
 
 The plan, iron-retain: retention register slices for SKY130, went through a
@@ -66,8 +66,9 @@ list. Every other bench, fault, test and study named below is planned.
 
 The findings of Design review of the plan and the fixes now in the plan are
 given in the table below. DR1 to DR10 came before design work, DR11 to DR16
-from the review of the first landing, and DR19 from the review of the
-budgets after the third landing.
+from the review of the first landing, DR19 from the review of the budgets
+after the third landing, and DR22 and DR23 from the review of the frame
+against the sleep-embedded slice.
 
 .. list-table::
    :header-rows: 1
@@ -305,14 +306,45 @@ budgets after the third landing.
      - Existing: the search's tests, the before and after pair of ``make
        lib`` with its profile (Characterisation, section 7), the projection
        in the README's stage table, and the CI run on a clean clone.
+   * - DR22
+     - With its break-before-make control and a reserve inverter in every
+       bit, the sleep-embedded slice has sixteen p-side nodes with an odd
+       number of pfets, so its p row needs at least eight islands and about
+       20.1 to 20.7 um against the frame's 18.40 um.
+     - High
+     - The gate control moves to the column's always-on buffer, which drives
+       SAVE, SAVEB and CLAMP on three more met2 tracks at x 14.49, 14.95 and
+       15.41 through every slice (the plan, sections 3, 5.2 and 5.4).
+     - Existing: the three tracks in every slice, column, pair and the routed
+       block, with the frame's track test, and the slice's 50 devices placed
+       in 40 columns in four islands on the left of the tap and two on the
+       right (Slice frame, section 6.4). Planned: signoff's area goal of
+       ir_dffp_sleep_1 once its wiring is drawn (pending as
+       ``retention:goals:ir_dffp_sleep_1.area_um2``).
+   * - DR23
+     - A gate control made in the buffer on two tracks would clamp N while
+       the gate's nfets still conduct, which discharges a stored 0 through
+       the gate (S3), and a wake delay set at one corner can be short at
+       another.
+     - High
+     - N0 of the two stages on N takes CLAMP, which rises only after SAVEB
+       has fallen. The wake delay covers the slave's settling at the slowest
+       corner with Q at its largest load (the plan, sections 5.2 and 6).
+     - Existing: the sleep order bench on the schematic netlist (Sleep track
+       order of ir_dffp_sleep_1), where CLAMP leading the gate loses a stored
+       0 at all twelve corners, the chosen order and every edge moved by
+       0.3 ns keep both values, and the wake delay is 1.4 ns. Planned: the
+       same bench on the extracted slice, retention_sleep, and the column's
+       bench through the buffer.
 
 -----------------------------------------------------
 3. Findings from reading the plan and specification
 -----------------------------------------------------
 
-Every case of the second reading held when checked against the plan. None has
-been simulated, because the cells involved are not built yet. The second
-reading rated no case, so no severity is given. The rule for S1 to S5 is
+Every case of the second reading held when checked against the plan. S1 and
+S3 have been simulated on the schematic of ir_dffp_sleep_1 only, because its
+wiring is not drawn yet, and the other cases not at all, because their cells
+are not built yet. The second reading rated no case, so no severity is given. The rule for S1 to S5 is
 added to the description of the part when that part is built, and the rule
 for S6 is stated in Slice frame, in its section on wells. Each case stays on
 the pending list, which the signoff run in CI reports, under the key given in
@@ -338,9 +370,12 @@ the table below.
      - The stored value must survive at every load that Liberty allows, for
        example with feedback taken from an internal copy of Q, or with the
        delay sized at the max_capacitance of Q.
-     - Planned: retention_sleep at the max_capacitance of Q. Pending as
+     - Existing: the sleep order bench on the schematic netlist, with 40 fF
+       on Q, the largest load of the delay table, where the least wake delay
+       for a stored 1 is 1.064 ns at ss_hot. Planned: the same bench and
+       retention_sleep on the extracted slice. Pending as
        ``library:review:q_load_wake``.
-     - Not built yet
+     - Schematic only
    * - S2
      - No limit keeps the next rising CLK edge away from sleep entry. If
        SLEEP rises just before a CLK rise while SLEEPB lags within the
@@ -361,9 +396,13 @@ the table below.
      - Not rated
      - The sleep devices of the stages on N must switch only after the gate
        is off, or an equivalent order must be used.
-     - Planned: retention_sleep with both signs of skew and both stored
-       values. Pending as ``library:review:entry_discharge_zero``.
-     - Not built yet
+     - Existing: the CLAMP track, and the sleep order bench on the
+       schematic netlist, where CLAMP rising with SLEEP before the gate
+       closes loses a stored 0 at every corner and the chosen order keeps it.
+       Planned: retention_sleep on the extracted slice with both signs of
+       skew and both stored values. Pending as
+       ``library:review:entry_discharge_zero``.
+     - Schematic only
    * - S4
      - An ideal source drives CLK, so the charge into the CLK pin is missing
        from the energy figure. Each fF on CLK costs about 13 pJ per

@@ -497,17 +497,6 @@ master feedback, slave input, slave inverter and slave feedback).
      - 2
      - 2
      - hvt inverter on VPWR with a stacked pull-down, hvt pull-up with L 0.35
-   * - Break-before-make control
-     - 4
-     - 4
-     - SLEEPn = not SLEEP, X = NAND(SLEEPn, SLEEPB) with a slow stacked
-       pull-down that sets the wake delay, SAVE = not X; the gate's pfet takes
-       X and its nfets take SAVE
-   * - Reserve on N
-     - 1
-     - 1
-     - an inverter of SAVE that drives N0 of the two stages on N, so that they
-       switch only after the gate is off (second reading of the plan, case S3)
    * - Header-gated slave on KAPWR
      - 8
      - 16
@@ -515,10 +504,13 @@ master feedback, slave input, slave inverter and slave feedback).
        pull-down a stacked pair, all on KAPWR (it replaces the baseline's
        slave, 5 pfets and 5 nfets)
    * - Sleep buffer
-     - 6
-     - 12
-     - two paths from A to SLEEP and SLEEPB, pfets in three fingers and nfets
-       in stacked pairs
+     - not yet
+     - not yet
+     - paths from A to the five tracks, counted when the buffer is planned
+
+The gate between N and S takes SAVE on its pfet and SAVEB on its nfets, and
+N0 of the two stages on N takes CLAMP. These three tracks come from the
+column's buffer, so the slice holds no control of its own (review DR22).
 
 6.3 Widths
 ----------
@@ -542,12 +534,12 @@ common frame width of 18.40 um. Taps and edges are included.
      - 2
      - 6.5
      - 15 used of 40, at a 0.46 um gate pitch
-   * - ir_dffp_sleep_1
-     - 33
-     - 27
-     - 5 (p row)
-     - 18.0
-     - 40
+   * - ir_dffp_sleep_1 as placed
+     - 28
+     - 22
+     - 6 (p row)
+     - 17.99
+     - 40, 0.27 um to spare
    * - ir_dffp_header_1
      - 14
      - 22
@@ -555,22 +547,94 @@ common frame width of 18.40 um. Taps and edges are included.
      - 11.1
      - 25
    * - ir_sleepbuf_1
-     - 6
-     - 12
-     - 2 (n row)
-     - 6.4
-     - 14
+     - not yet
+     - not yet
+     - not yet
+     - not yet
+     - not yet
 
-The drawn baseline is 0.4 um longer than its stick estimate of 6.1 um, because its four
-cut gates need room for two pads each and their output nodes need li columns
-between the pad rows (section 5). The sleep-embedded p row is built from two
-islands of eight gates (each clocked pair shares its output node, with P1 of
-both stages on either side of it and P0 at the two ends), one island of the
-three inverters' pull-ups and sleep devices, and two islands of the latch and
-its control. Its 33 gates come to 15.18 um at 0.46 pitch. The four uncontacted
-series nodes save 0.40 um, the longer pull-up adds 0.20 um, the five islands
-add 2.33 um, the tap column 0.44 um and the edges 0.27 um, so 18.02 um in all,
-39.2 columns. The common width is therefore 40 columns, which is also the
-plan's limit. It leaves 0.38 um, less than one gate, so P1 can be drawn wider
-than 0.42 um only by folding it into a gate position that the estimate spends
-on an island break.
+The drawn baseline is 0.4 um longer than its stick estimate of 6.1 um, because
+its four cut gates need room for two pads each and their output nodes need li
+columns between the pad rows (section 5). The sleep-embedded slice is
+described as placed in section 6.4. Its first stick plan counted 33 pfets in
+five islands with the gate control in every bit, and it did not fit (review
+DR22).
+
+6.4 Sleep-embedded slice as placed
+----------------------------------
+
+The devices of ir_dffp_sleep_1 are placed by magic/ir_dffp_sleep_1.tcl, and
+the placement passes Magic's full DRC rules. Its wiring is not drawn yet, so
+the slice is not a cell of the library and is not in signoff's cell list.
+
+The plan's stick plan put the eleven logic pfets and the seven P0 in one
+regular island of 8.13 um and the ten pfet_01v8_hvt in six islands of their
+own. The placement instead keeps each path's sleep devices beside its logic,
+so that P1 sits next to the pull-up's lower node and no wire runs from a
+regular island to a distant hvt island. That node then has a second contact
+at the island's end, joined by a short met1 wire. An hvt gate keeps 0.51 um
+from a regular pfet gate (hvtp.4), and the pfet_01v8_hvt pair around each
+storage node (m and n) sits 0.69 um apart, so that the node's li column
+passes between their pads. The table below gives the p row island by island,
+from the left edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 10 42
+
+   * - Island
+     - x (um)
+     - Gates
+     - Chain
+   * - Master input and feedback
+     - 0.18 to 4.48
+     - 8
+     - P0, D and CLK stack, P1, m, P1, CLKB and MB stack, P0
+   * - Clock inverter
+     - 4.75 to 6.43
+     - 3
+     - P0, clock pfet, P1, CLKB
+   * - Master inverter
+     - 6.70 to 8.38
+     - 3
+     - MB, P1, pfet on m, P0
+   * - Slave input and feedback
+     - 8.65 to 12.95
+     - 8
+     - P0, MB and CLKB stack, P1, n, P1, Q and CLK stack, P0
+   * - Gate, pull-up and slave inverter
+     - 14.14 to 16.68
+     - 4
+     - n, gate pfet (hvt), s, pull-up (hvt, L 0.35), VPWR, pfet on s, P1, Q
+   * - Reading inverter
+     - 16.95 to 18.17
+     - 2
+     - r, reading pfet (hvt), VPWR, P0 of the slave inverter
+
+The p row holds 15.73 um of diffusion in six islands against 14.43 um in seven
+in the stick plan, which left out the poly pads. It leaves 0.27 um before the
+tap column and 0.05 um at the right edge. The gate's pfet, the pull-up and the
+reading pfet are 0.42 um wide, and the gate's pfet and the pull-up share the
+least contacted drain on s. The n row holds the 22 nfets in seven islands under
+the p row. Three pairs of sleep gates at the island breaks share one poly
+bridge and pad each (P0 of the master feedback stage and of the clock
+inverter, P1 of the clock inverter and of the master inverter, P0 of the
+master inverter and of the slave input stage).
+
+Three features of the frame leave the wiring short of room on the left of the
+tap column. Each of the four clocked stages puts CLK on one half of a cut gate
+and CLKB on the other at the same x, beside a contacted node 0.23 um away, so
+both pads can leave only along their own pad rows, where the neighbouring
+gates' pads sit. The D stub at x 0.56 to 0.82 leaves no room for a via stack
+at the left end of the first island. Over the supply via column (x 0.96 to
+5.94) met2 and met3 must keep 0.54 um from the top and bottom edges, so only
+two met3 tracks with via pads fit there, and a via from a wire on the lowest
+met1 track must rise to y 0.70, which meets the pads of the low poly row.
+
+The arrangement to try next puts the clocked devices of the master and slave
+stages at the outer ends of their islands and the two islands side by side, so
+that the facing cut gates carry the same nets in the same rows and join along
+their pad rows across the break. The clock inverter's island would then sit
+against the other end of the master island, with its CLKB column and its clock
+pad facing that island's cut gate, and D would reach its gate on met2 above
+the pad rows.

@@ -20,6 +20,22 @@ cell, and the 4-bit column is the macro that a block places.
 | ir_col4_c2mos | 4-bit column of the baseline slice | 18.40 x 10.88 | drawn, Liberty at tt and ss_hot, Verilog model; drawn and models checks pass |
 | ir_col4x2_c2mos | Two baseline columns side by side, the second mirrored, for the checks of the shared edge | 36.80 x 10.88 | drawn, Verilog model of two columns; drawn and logic checks pass |
 
+The sleep-embedded slice ir_dffp_sleep_1 is not a cell yet. Its schematic is
+cells/ir_dffp_sleep_1/ir_dffp_sleep_1.cdl, and its devices are placed in 40
+columns by magic/ir_dffp_sleep_1.tcl, with the wiring not drawn (Slice frame,
+section 6.4). On the schematic, the sleep order bench (Sleep track order of
+ir_dffp_sleep_1, doc/sleep_order.rst, run of 2026-12-20T19:15Z) keeps both
+stored values at twelve corners with the order below, and with each edge moved
+by 0.3 ns either way. All edges are 1 ns ramps.
+
+| Step | Tracks |
+| --- | --- |
+| Entry, t0 | SAVE rises and SAVEB falls, which closes the gate |
+| Entry, t0 + 1 ns | SLEEP rises and SLEEPB falls |
+| Entry, t0 + 2 ns | CLAMP rises |
+| Wake, t1 | SLEEP falls, SLEEPB rises and CLAMP falls |
+| Wake, t1 + 1.4 ns | SAVE falls and SAVEB rises, which reopens the gate |
+
 The slice frame (rails, tracks, taps, wells, pins and the supply via column)
 and the baseline's layout are given in Slice frame (doc/frame.rst). The
 baseline's Liberty is described in Characterisation (doc/characterisation.rst),
@@ -95,6 +111,7 @@ Generated files are committed with their generators.
 | cells/CELL/CELL.v | char/specify.tcl, from the hand model char/models/CELL.v and the committed tt Liberty, for the slice and the column | `make update-lib` |
 | doc/leakage_probe.csv, doc/leakage_probe.rst | benches/leakage_probe.tcl over ngspice | `make probe` |
 | doc/datasheet_bench.csv, doc/datasheet_bench.rst | benches/datasheet.tcl over ngspice | `make datasheet` |
+| doc/sleep_order.rst, doc/sleep_order.csv, doc/write_low.csv | benches/sleep_order.tcl and benches/write_low.tcl over ngspice, on the netlist given by NETLIST | `make sleep-order` |
 
 `make mag` draws every layout into build/mag, with a fixed timestamp, and
 `make lef` writes fresh abstracts into build/lef. signoff reads the drawings
