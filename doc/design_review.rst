@@ -159,7 +159,7 @@ against the sleep-embedded slice.
      - Existing: leakage_probe, which supplies the off-currents, and the
        baseline's Liberty leakage of state !CLK&!D&!Q at tt against a hand
        sum of them, which agree within 0.1% (Leakage hand sum, section 4).
-       The datasheet bench run of 2026-12-20T18:18Z gives dfxtp_1 a mean
+       The datasheet bench run of 2026-12-20T19:44Z gives dfxtp_1 a mean
        leakage of 152 pW (94 pA) at ss_hot, about four times the figure
        above (Datasheet bench, section 2). Planned: break-even tests with a non-positive denominator in both
        orders.

@@ -40,9 +40,9 @@ The slice frame (rails, tracks, taps, wells, pins and the supply via column)
 and the baseline's layout are given in Slice frame (doc/frame.rst). The
 baseline's Liberty is described in Characterisation (doc/characterisation.rst),
 and its datasheet figures beside sky130_fd_sc_hd__dfxtp_1 in Datasheet bench
-(doc/datasheet_bench.rst). At tt on that bench its clock-to-Q is 256 ps against
+(doc/datasheet_bench.rst). At tt on that bench its clock-to-Q is 257 ps against
 328 ps for dfxtp_1, and its mean leakage is 0.66 nW against 0.015 nW, from the
-run of 2026-12-20T18:18Z.
+run of 2026-12-20T19:44Z.
 
 ## 2. Set-up
 
@@ -161,7 +161,7 @@ The folders hold the items below.
 ## 8. CI time
 
 The stage times below were measured on 2 cores with `taskset -c 0,1 .ci/run`
-on a clean clone of commit 31776c5, with an empty HOME, on 2026-12-20T17:29Z.
+on a clean clone of commit 881c8e9, with an empty HOME, on 2026-12-20T19:36Z.
 The budget for the whole of CI is 60 minutes on 2 cores. Of it, 15 minutes
 is the characterisation of every cell of the first release at both corners,
 25 minutes the sign-off and 8 minutes the block flow. The last row is the
@@ -169,13 +169,13 @@ projection of section 8.1.
 
 | Stage | Wall time |
 | --- | --- |
-| tests (`make test`) | 9 s |
-| views (`make views`, drawing and Verilog included) | 3 s |
-| char (`make lib`, extraction included, ir_dffp_c2mos_1 and ir_col4_c2mos at both corners) | 124 s |
-| energy (`make column-energy`) | 8 s |
-| block (`make block`) | 86 s |
-| signoff (`signoff run signoff/retention.toml`, the fault's flow run included) | 186 s |
-| Whole of `.ci/run` | 416 s |
+| tests (`make test`) | 10 s |
+| views (`make views`, drawing and Verilog included) | 5 s |
+| char (`make lib`, extraction included, ir_dffp_c2mos_1 and ir_col4_c2mos at both corners) | 135 s |
+| energy (`make column-energy`) | 9 s |
+| block (`make block`) | 85 s |
+| signoff (`signoff run signoff/retention.toml`, the fault's flow run included) | 271 s |
+| Whole of `.ci/run` | 515 s |
 | char projected for the seven cells of the first release | 1,018 s, over the 900 s of the budget |
 
 `make lib` for the two cells took 382 s on commit d0f53e4 and 137 s on
@@ -186,7 +186,7 @@ change was held to, and the miss is listed in signoff/pending.
 The device probe (`make probe`) and the datasheet bench (`make datasheet`) are
 not part of CI. On commit 90aca65 and 2 cores the probe took 19 s with its
 default pool of 2 ngspice processes. The datasheet bench run of
-2026-12-20T18:18Z ran its decks in 24 s with `JOBS=3` on cores 2 to 7 of the
+2026-12-20T19:44Z ran its decks in 18 s with `JOBS=3` on cores 2 to 4 of the
 8-core host.
 
 ### 8.1 Projection for the first release
