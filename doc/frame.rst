@@ -534,12 +534,12 @@ common frame width of 18.40 um. Taps and edges are included.
      - 2
      - 6.5
      - 15 used of 40, at a 0.46 um gate pitch
-   * - ir_dffp_sleep_1 as placed
+   * - ir_dffp_sleep_1 as drawn
      - 28
      - 22
      - 6 (p row)
      - 17.99
-     - 40, 0.27 um to spare
+     - 40, 0.085 um to spare before the tap column
    * - ir_dffp_header_1
      - 14
      - 22
@@ -556,27 +556,24 @@ common frame width of 18.40 um. Taps and edges are included.
 The drawn baseline is 0.4 um longer than its stick estimate of 6.1 um, because
 its four cut gates need room for two pads each and their output nodes need li
 columns between the pad rows (section 5). The sleep-embedded slice is
-described as placed in section 6.4. Its first stick plan counted 33 pfets in
+described as drawn in section 6.4. Its first stick plan counted 33 pfets in
 five islands with the gate control in every bit, and it did not fit (review
 DR22).
 
-6.4 Sleep-embedded slice as placed
-----------------------------------
+6.4 Sleep-embedded slice as drawn
+---------------------------------
 
 The devices of ir_dffp_sleep_1 are placed by magic/ir_dffp_sleep_1.tcl, and
-the placement passes Magic's full DRC rules. Its wiring is not drawn yet, so
-the slice is not a cell of the library and is not in signoff's cell list.
+those left of the tap column are wired. The drawing passes Magic's full DRC
+rules. The devices right of the tap column are placed but not wired, so the
+slice is not a cell of the library yet and is not in signoff's cell list.
 
-The plan's stick plan put the eleven logic pfets and the seven P0 in one
-regular island of 8.13 um and the ten pfet_01v8_hvt in six islands of their
-own. The placement instead keeps each path's sleep devices beside its logic,
-so that P1 sits next to the pull-up's lower node and no wire runs from a
-regular island to a distant hvt island. That node then has a second contact
-at the island's end, joined by a short met1 wire. An hvt gate keeps 0.51 um
-from a regular pfet gate (hvtp.4), and the pfet_01v8_hvt pair around each
-storage node (m and n) sits 0.69 um apart, so that the node's li column
-passes between their pads. The table below gives the p row island by island,
-from the left edge.
+Each path keeps its sleep devices beside its logic, so that P1 sits next to
+the pull-up's lower node. That node has a second contact at the island end,
+joined by met1 along the p row. The clocked devices of the master and slave
+stages sit at the outer ends of their islands, and in both slave stages the
+clocked device of each stack sits at the rail, as the schematic lists them.
+The table below gives the p row island by island, from the left edge.
 
 .. list-table::
    :header-rows: 1
@@ -586,22 +583,22 @@ from the left edge.
      - x (um)
      - Gates
      - Chain
-   * - Master input and feedback
-     - 0.18 to 4.48
-     - 8
-     - P0, D and CLK stack, P1, m, P1, CLKB and MB stack, P0
    * - Clock inverter
-     - 4.75 to 6.43
+     - 0.18 to 1.86
      - 3
      - P0, clock pfet, P1, CLKB
-   * - Master inverter
-     - 6.70 to 8.38
-     - 3
-     - MB, P1, pfet on m, P0
-   * - Slave input and feedback
-     - 8.65 to 12.95
+   * - Master input and feedback
+     - 2.13 to 6.49
      - 8
-     - P0, MB and CLKB stack, P1, n, P1, Q and CLK stack, P0
+     - CLK and D stack, P0, P1, m, P1, P0, MB and CLKB stack
+   * - Master inverter
+     - 6.83 to 8.51
+     - 3
+     - P0, pfet on m, P1, MB
+   * - Slave input and feedback
+     - 8.83 to 13.13
+     - 8
+     - MB and CLKB stack, P0, P1, n, P1, P0, CLK and Q stack
    * - Gate, pull-up and slave inverter
      - 14.14 to 16.68
      - 4
@@ -611,30 +608,49 @@ from the left edge.
      - 2
      - r, reading pfet (hvt), VPWR, P0 of the slave inverter
 
-The p row holds 15.73 um of diffusion in six islands against 14.43 um in seven
-in the stick plan, which left out the poly pads. It leaves 0.27 um before the
-tap column and 0.05 um at the right edge. The gate's pfet, the pull-up and the
-reading pfet are 0.42 um wide, and the gate's pfet and the pull-up share the
-least contacted drain on s. The n row holds the 22 nfets in seven islands under
-the p row. Three pairs of sleep gates at the island breaks share one poly
-bridge and pad each (P0 of the master feedback stage and of the clock
-inverter, P1 of the clock inverter and of the master inverter, P0 of the
-master inverter and of the slave input stage).
+The clock inverter's CLKB column faces the first master cut gate and feeds
+its n half by li. The last master cut gate and the first slave cut gate each
+take one pad past their own gate, so that the CLK and CLKB stacks of a cut
+gate stand at different x. Only two met3 tracks fit in the supply via
+column, and they carry CLKB and SLEEP. The wiring left of the tap column
+uses the levels below.
 
-Three features of the frame leave the wiring short of room on the left of the
-tap column. Each of the four clocked stages puts CLK on one half of a cut gate
-and CLKB on the other at the same x, beside a contacted node 0.23 um away, so
-both pads can leave only along their own pad rows, where the neighbouring
-gates' pads sit. The D stub at x 0.56 to 0.82 leaves no room for a via stack
-at the left end of the first island. Over the supply via column (x 0.96 to
-5.94) met2 and met3 must keep 0.54 um from the top and bottom edges, so only
-two met3 tracks with via pads fit there, and a via from a wire on the lowest
-met1 track must rise to y 0.70, which meets the pads of the low poly row.
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
 
-The arrangement to try next puts the clocked devices of the master and slave
-stages at the outer ends of their islands and the two islands side by side, so
-that the facing cut gates carry the same nets in the same rows and join along
-their pad rows across the break. The clock inverter's island would then sit
-against the other end of the master island, with its CLKB column and its clock
-pad facing that island's cut gate, and D would reach its gate on met2 above
-the pad rows.
+   * - Level
+     - Use
+   * - met1, y 0.505
+     - n-row nodes (clkb, m, mb and n), with m taken on by li to the
+       gate of the master inverter
+   * - met1, y 0.94
+     - D at its gate, mb from the master inverter to both stages on mb
+   * - met1, y 1.46
+     - CLK from its track to the clock inverter and both master cut gates
+   * - met1, y 1.83
+     - SLEEPB from its track to every P0
+   * - met1, y 2.20
+     - the second contact of each pull-up's lower node
+   * - met2, y 2.04 to 2.18
+     - D from its stub over the pad rows
+   * - met3, y 0.765
+     - CLKB from the clock inverter to the four cut gates
+   * - met3, y 1.655
+     - SLEEP from its track to every P1, then CLAMP from the slave N0 pair
+       to the tap column
+   * - met3, y 2.365
+     - CLK from its track to both slave cut gates, outside the supply via
+       column
+
+Five nets still have to reach the devices right of the tap column: n, Q,
+SLEEP, SLEEPB and CLAMP. Between the tap column and the CLAMP track (x 13.80
+to 15.48) met2 cannot cross the SAVE, SAVEB and CLAMP tracks, and met3 keeps
+0.30 from the KAPWR track, so all five and the local wiring of the devices
+under the tracks must share met1 there. Beside the KAPWR stack the tap column
+leaves met1 only at y 0.435 to 1.46 and 2.0 to 2.34, and these levels do not
+line up with the gaps between the SAVE and SAVEB vias and the pad contacts of
+the gate devices as placed. The right of the tap column is therefore to be
+placed again, with devices that need no met1 under the three tracks. Poly
+can also cross the tap column between the two taps (y 0.92 to 1.45), and met2
+can cross it below y 1.365.

@@ -20,6 +20,9 @@
 * at ss 125 C where the inner node is uncontacted. A longer single nfet leaks
 * more at 27 C. The logic and N0 nfets are single devices, because every
 * path is clamped to the same potential across them in sleep.
+*
+* In the two slave stages the clocked device of each stack sits at the rail
+* and the data device at the output side, in the order the layout draws them.
 
 .SUBCKT ir_dffp_sleep_1 CLK D SLEEP SLEEPB SAVE SAVEB CLAMP KAPWR VGND VPWR Q
 
@@ -56,12 +59,12 @@ XN4  b2    mb     VGND  VGND   sky130_fd_pr__nfet_01v8      W=0.42 L=0.15
 XC4  m     SLEEP  VGND  VGND   sky130_fd_pr__nfet_01v8      W=0.42 L=0.15
 
 * slave input stage, transparent with CLK high
-XP6  a3    mb     VPWR  KAPWR  sky130_fd_pr__pfet_01v8      W=0.7  L=0.15
-XP7  xsi   clkb   a3    KAPWR  sky130_fd_pr__pfet_01v8      W=0.7  L=0.15
+XP6  xsi   mb     a3    KAPWR  sky130_fd_pr__pfet_01v8      W=0.7  L=0.15
+XP7  a3    clkb   VPWR  KAPWR  sky130_fd_pr__pfet_01v8      W=0.7  L=0.15
 XS6  xsi   SLEEPB VPWR  KAPWR  sky130_fd_pr__pfet_01v8      W=0.7  L=0.15
 XH6  n     SLEEP  xsi   KAPWR  sky130_fd_pr__pfet_01v8_hvt  W=0.7  L=0.15
-XN7  n     CLK    b3    VGND   sky130_fd_pr__nfet_01v8      W=0.42 L=0.15
-XN6  b3    mb     VGND  VGND   sky130_fd_pr__nfet_01v8      W=0.42 L=0.15
+XN7  b3    CLK    VGND  VGND   sky130_fd_pr__nfet_01v8      W=0.42 L=0.15
+XN6  n     mb     b3    VGND   sky130_fd_pr__nfet_01v8      W=0.42 L=0.15
 XC6  n     CLAMP  VGND  VGND   sky130_fd_pr__nfet_01v8      W=0.42 L=0.15
 
 * slave inverter, reading s
@@ -72,12 +75,12 @@ XN8  Q     s      VGND  VGND   sky130_fd_pr__nfet_01v8      W=0.42 L=0.15
 XC8  Q     SLEEP  VGND  VGND   sky130_fd_pr__nfet_01v8      W=0.42 L=0.15
 
 * slave feedback stage, holding with CLK low
-XP9  a4    Q      VPWR  KAPWR  sky130_fd_pr__pfet_01v8      W=0.7  L=0.15
-XP10 xsf   CLK    a4    KAPWR  sky130_fd_pr__pfet_01v8      W=0.7  L=0.15
+XP9  xsf   Q      a4    KAPWR  sky130_fd_pr__pfet_01v8      W=0.7  L=0.15
+XP10 a4    CLK    VPWR  KAPWR  sky130_fd_pr__pfet_01v8      W=0.7  L=0.15
 XS9  xsf   SLEEPB VPWR  KAPWR  sky130_fd_pr__pfet_01v8      W=0.7  L=0.15
 XH9  n     SLEEP  xsf   KAPWR  sky130_fd_pr__pfet_01v8_hvt  W=0.7  L=0.15
-XN10 n     clkb   b4    VGND   sky130_fd_pr__nfet_01v8      W=0.42 L=0.15
-XN9  b4    Q      VGND  VGND   sky130_fd_pr__nfet_01v8      W=0.42 L=0.15
+XN10 b4    clkb   VGND  VGND   sky130_fd_pr__nfet_01v8      W=0.42 L=0.15
+XN9  n     Q      b4    VGND   sky130_fd_pr__nfet_01v8      W=0.42 L=0.15
 XC9  n     CLAMP  VGND  VGND   sky130_fd_pr__nfet_01v8      W=0.42 L=0.15
 
 * state-saving gate between n and s, closed while SAVE is high

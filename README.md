@@ -22,11 +22,12 @@ cell, and the 4-bit column is the macro that a block places.
 
 The sleep-embedded slice ir_dffp_sleep_1 is not a cell yet. Its schematic is
 cells/ir_dffp_sleep_1/ir_dffp_sleep_1.cdl, and its devices are placed in 40
-columns by magic/ir_dffp_sleep_1.tcl, with the wiring not drawn (Slice frame,
-section 6.4). On the schematic, the sleep order bench (Sleep track order of
-ir_dffp_sleep_1, doc/sleep_order.rst, run of 2026-12-20T19:15Z) keeps both
-stored values at twelve corners with the order below, and with each edge moved
-by 0.3 ns either way. All edges are 1 ns ramps.
+columns by magic/ir_dffp_sleep_1.tcl, with the wiring drawn left of the tap
+column only (Slice frame, section 6.4). On the schematic, the sleep order
+bench (Sleep track order of ir_dffp_sleep_1, doc/sleep_order.rst, run of
+2026-12-20T20:33Z) keeps both stored values at twelve corners with the order
+below, and with each edge moved by 0.3 ns either way. All edges are 1 ns
+ramps.
 
 | Step | Tracks |
 | --- | --- |
