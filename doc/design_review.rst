@@ -372,7 +372,7 @@ the table below.
        delay sized at the max_capacitance of Q.
      - Existing: the sleep order bench on the schematic netlist, with 40 fF
        on Q, the largest load of the delay table, where the least wake delay
-       for a stored 1 is 1.064 ns at ss_hot. Planned: the same bench and
+       for a stored 1 is 1.055 ns at ss_hot. Planned: the same bench and
        retention_sleep on the extracted slice. Pending as
        ``library:review:q_load_wake``.
      - Schematic only
