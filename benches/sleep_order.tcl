@@ -182,32 +182,7 @@ proc sleep_order::corners {limits study} {
 
 # The max of the [[spec]] row NAME in a TOML limits file, in V.
 proc sleep_order::spec_max {path name} {
-    set text [ngspice::read_text $path "limits file"]
-    set rows {}
-    set current ""
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim [regsub {^([^"#]*("[^"]*"[^"#]*)*)#.*$} $line {\1}]]
-        if {$line eq ""} continue
-        if {[regexp {^\[\[?[\w.]+\]\]?$} $line]} {
-            if {$current ne ""} {
-                lappend rows $current
-            }
-            set current [expr {$line eq {[[spec]]} ? [dict create line $number] : ""}]
-            continue
-        }
-        if {$current eq ""} continue
-        if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
-            error "$path:$number: garbled spec line \"$line\""
-        }
-        regexp {^"(.*)"$} $value -> value
-        dict set current $key $value
-    }
-    if {$current ne ""} {
-        lappend rows $current
-    }
-
+    set rows [corners::tables $path spec]
     set matches [lmap row $rows {
         expr {[dict exists $row name] && [dict get $row name] eq $name ? $row : [continue]}
     }]

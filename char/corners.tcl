@@ -4,10 +4,11 @@
 
 namespace eval corners {}
 
-# Reads every [[corner]] table of a TOML limits file into a dict keyed by the
-# corner's name. Only the flat key = value lines that corners use are read,
-# and any other line inside a corner is refused.
-proc corners::read {path} {
+# Every [[KIND]] table of a TOML limits file, in order, as a dict of its flat
+# key = value lines with the line number of its header under line. A value
+# is a quoted string or a number. Tables of other kinds are skipped, and any
+# other line inside one of KIND is refused.
+proc corners::tables {path kind} {
     if {![file readable $path]} {
         error "no limits file at $path"
     }
@@ -15,21 +16,23 @@ proc corners::read {path} {
     set lines [split [::read $handle] \n]
     close $handle
 
-    set result [dict create]
+    set tables {}
     set current {}
     set number 0
     foreach line $lines {
         incr number
-        set text [string trim [regsub {#.*$} $line {}]]
+        set text [string trim [regsub {^([^"#]*("[^"]*"[^"#]*)*)#.*$} $line {\1}]]
         if {$text eq ""} continue
         if {[regexp {^\[\[?([A-Za-z_.]+)\]\]?$} $text -> table]} {
-            Close $path $current result
-            set current [expr {$table eq "corner" && [string match {\[\[*} $text] ? [dict create line $number] : {}}]
+            if {$current ne ""} {
+                lappend tables $current
+            }
+            set current [expr {$table eq $kind && [string match {\[\[*} $text] ? [dict create line $number] : {}}]
             continue
         }
         if {$current eq ""} continue
         if {![regexp {^(\w+)\s*=\s*(.+)$} $text -> key value]} {
-            error "$path:$number: garbled corner line \"$text\""
+            error "$path:$number: garbled $kind line \"$text\""
         }
         if {[regexp {^"([^"]*)"$} $value -> inner]} {
             set value $inner
@@ -38,8 +41,19 @@ proc corners::read {path} {
         }
         dict set current $key $value
     }
-    Close $path $current result
+    if {$current ne ""} {
+        lappend tables $current
+    }
+    return $tables
+}
 
+# Reads every [[corner]] table of a TOML limits file into a dict keyed by the
+# corner's name.
+proc corners::read {path} {
+    set result [dict create]
+    foreach current [tables $path corner] {
+        Close $path $current result
+    }
     if {[dict size $result] == 0} {
         error "$path holds no corner"
     }
@@ -48,7 +62,6 @@ proc corners::read {path} {
 
 proc corners::Close {path current resultName} {
     upvar 1 $resultName result
-    if {$current eq ""} return
     foreach key {name process vdd temp} {
         if {![dict exists $current $key]} {
             error "$path:[dict get $current line]: corner has no $key"

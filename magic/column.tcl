@@ -79,9 +79,9 @@ proc labelColumns {sides width} {
         incr index
     }
 
-    set index [stubPins D $frame::xD 0.895 1.995 input $sides $index]
+    set index [stubPins D $frame::xD {*}$frame::dStub input $sides $index]
 
-    foreach track {SLEEP SLEEPB SAVE SAVEB CLAMP} {
+    foreach track [lrange $frame::tracks 1 end] {
         foreach {suffix mirror} $sides {
             set x [columnX [set frame::x$track] $mirror]
             pinPaint $track$suffix metal2 [expr {$x - $t}] 0 [expr {$x + $t}] $top $index input signal
@@ -101,7 +101,7 @@ proc labelColumns {sides width} {
         incr index
     }
 
-    stubPins Q $frame::xQ 0.415 1.515 output $sides $index
+    stubPins Q $frame::xQ {*}$frame::qStub output $sides $index
 }
 
 # data stubs of every bit, counted upward and then across, from index on;

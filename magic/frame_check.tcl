@@ -100,7 +100,7 @@ proc framecheck::intrusions {path} {
 # control tracks as name and x of the centre line
 proc framecheck::tracks {} {
     set result {}
-    foreach name {CLK SLEEP SLEEPB SAVE SAVEB CLAMP} {
+    foreach name $frame::tracks {
         lappend result $name [set frame::x$name]
     }
     return $result

@@ -197,24 +197,6 @@ via1 $frame::xCLK $frame::t5
 # Pins
 # -----------------------------------------------------------------------------
 
-set half [expr {$frame::stubWidth / 2.0}]
-rect metal2 [expr {$frame::xD - $half}] 0.895 [expr {$frame::xD + $half}] 1.995
-rect metal2 [expr {$frame::xQ - $half}] 0.415 [expr {$frame::xQ + $half}] 1.515
-
-set h $frame::height
-set r $frame::railHalf
-set k [expr {$frame::kapwrWidth / 2.0}]
-set t [expr {$frame::trackWidth / 2.0}]
-pin CLK    metal2 [expr {$frame::xCLK - $t}]    0 [expr {$frame::xCLK + $t}]    $h 1 input clock
-pin D      metal2 [expr {$frame::xD - $half}]   0.895 [expr {$frame::xD + $half}] 1.995 2 input signal
-pin SLEEP  metal2 [expr {$frame::xSLEEP - $t}]  0 [expr {$frame::xSLEEP + $t}]  $h 3 input signal
-pin SLEEPB metal2 [expr {$frame::xSLEEPB - $t}] 0 [expr {$frame::xSLEEPB + $t}] $h 4 input signal
-pin SAVE   metal2 [expr {$frame::xSAVE - $t}]   0 [expr {$frame::xSAVE + $t}]   $h 5 input signal
-pin SAVEB  metal2 [expr {$frame::xSAVEB - $t}]  0 [expr {$frame::xSAVEB + $t}]  $h 6 input signal
-pin CLAMP  metal2 [expr {$frame::xCLAMP - $t}]  0 [expr {$frame::xCLAMP + $t}]  $h 7 input signal
-pin KAPWR  metal3 [expr {$frame::xKAPWR - $k}]  0 [expr {$frame::xKAPWR + $k}]  $h 8 inout power
-pin VGND   metal1 0 0 $frame::width $r 9 inout ground
-pin VPWR   metal1 0 [expr {$h - $r}] $frame::width $h 10 inout power
-pin Q      metal2 [expr {$frame::xQ - $half}]   0.415 [expr {$frame::xQ + $half}] 1.515 11 output signal
+slicePins
 
 saveSlice $cell

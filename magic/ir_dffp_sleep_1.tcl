@@ -175,6 +175,27 @@ proc output {x {narrow 0} {shift 0} {single 0}} {
     liColumn $column $low $high
 }
 
+# Contacts of the master or the slave island, whose nodes are named by a
+# letter and a position: pull-up nodes at 0, 5, 9 and 14, VPWR at 3 and 11,
+# the storage node's n contacts at 0 and 14, VGND at 4 and 10, and the
+# storage node's column at 7.
+proc stageContacts {stage} {
+    upvar 1 x x
+    foreach position {0 5 9 14} {
+        pSingle $x($stage$position)
+    }
+    foreach position {3 11} {
+        vpwr $x($stage$position)
+    }
+    foreach position {0 14} {
+        nContact $x($stage$position)
+    }
+    foreach position {4 10} {
+        vgnd $x($stage$position)
+    }
+    output $x(${stage}7)
+}
+
 # clock inverter
 pSingle $x(c0)
 vpwr    $x(c2)
@@ -184,19 +205,7 @@ vgnd    $x(c4)
 output  $x(c6) 0 0.11 1
 
 # master stages
-foreach node {m0 m5 m9 m14} {
-    pSingle $x($node)
-}
-foreach node {m3 m11} {
-    vpwr $x($node)
-}
-foreach node {m0 m14} {
-    nContact $x($node)
-}
-foreach node {m4 m10} {
-    vgnd $x($node)
-}
-output $x(m7)
+stageContacts m
 
 # master inverter
 pSingle $x(v0)
@@ -207,19 +216,7 @@ vgnd    $x(v4)
 output  $x(v6) 0 0.11 1
 
 # slave stages
-foreach node {s0 s5 s9 s14} {
-    pSingle $x($node)
-}
-foreach node {s3 s11} {
-    vpwr $x($node)
-}
-foreach node {s0 s14} {
-    nContact $x($node)
-}
-foreach node {s4 s10} {
-    vgnd $x($node)
-}
-output $x(s7)
+stageContacts s
 
 # right of the tap
 nContact $x(gn)
@@ -258,13 +255,7 @@ proc pHalf {x bottom {length 0.15} {hvt 0} {narrow 0}} {
 # A pad below the p row carries its li along x, so that it keeps the li
 # spacing from the p contacts beside its gate.
 proc highPad {x y {wide 0}} {
-    if {$wide} {
-        centred poly $x $y 0.33 0.27
-    } else {
-        centred poly $x $y 0.27 0.33
-    }
-    square polycont $x $y 0.17
-    centred locali $x $y 0.33 0.17
+    polyPad $x $y $wide x
 }
 
 # A full gate's pad sits on its line. Beside an li column the pad keeps its
@@ -555,24 +546,6 @@ via1    $clampDrop $clampRow
 # Pins
 # -----------------------------------------------------------------------------
 
-set half [expr {$frame::stubWidth / 2.0}]
-rect metal2 [expr {$frame::xD - $half}] 0.895 [expr {$frame::xD + $half}] 1.995
-rect metal2 [expr {$frame::xQ - $half}] 0.415 [expr {$frame::xQ + $half}] 1.515
-
-set h $frame::height
-set r $frame::railHalf
-set k [expr {$frame::kapwrWidth / 2.0}]
-set t [expr {$frame::trackWidth / 2.0}]
-pin CLK    metal2 [expr {$frame::xCLK - $t}]    0 [expr {$frame::xCLK + $t}]    $h 1 input clock
-pin D      metal2 [expr {$frame::xD - $half}]   0.895 [expr {$frame::xD + $half}] 1.995 2 input signal
-pin SLEEP  metal2 [expr {$frame::xSLEEP - $t}]  0 [expr {$frame::xSLEEP + $t}]  $h 3 input signal
-pin SLEEPB metal2 [expr {$frame::xSLEEPB - $t}] 0 [expr {$frame::xSLEEPB + $t}] $h 4 input signal
-pin SAVE   metal2 [expr {$frame::xSAVE - $t}]   0 [expr {$frame::xSAVE + $t}]   $h 5 input signal
-pin SAVEB  metal2 [expr {$frame::xSAVEB - $t}]  0 [expr {$frame::xSAVEB + $t}]  $h 6 input signal
-pin CLAMP  metal2 [expr {$frame::xCLAMP - $t}]  0 [expr {$frame::xCLAMP + $t}]  $h 7 input signal
-pin KAPWR  metal3 [expr {$frame::xKAPWR - $k}]  0 [expr {$frame::xKAPWR + $k}]  $h 8 inout power
-pin VGND   metal1 0 0 $frame::width $r 9 inout ground
-pin VPWR   metal1 0 [expr {$h - $r}] $frame::width $h 10 inout power
-pin Q      metal2 [expr {$frame::xQ - $half}]   0.415 [expr {$frame::xQ + $half}] 1.515 11 output signal
+slicePins
 
 saveSlice $cell

@@ -30,6 +30,13 @@ namespace eval frame {
     variable xKAPWR       13.57
     variable xQ           17.71
 
+    # control tracks, CLK first, in port order
+    variable tracks       {CLK SLEEP SLEEPB SAVE SAVEB CLAMP}
+
+    # D and Q stubs, bottom and top
+    variable dStub        {0.895 1.995}
+    variable qStub        {0.415 1.515}
+
     # tap column, one site wide under the KAPWR track
     variable tapLeft      13.34
     variable tapRight     13.80
@@ -88,15 +95,20 @@ proc diffContact {type x y} {
 }
 
 # poly contact pad, 0.05 of poly to either side along x and 0.08 along y, or
-# the other way round when wide, with its li stretched 0.08 along y
-proc polyPad {x y {wide 0}} {
+# the other way round when wide, with its li stretched 0.08 along y, or
+# along x where liAlong is x
+proc polyPad {x y {wide 0} {liAlong y}} {
     if {$wide} {
         centred poly $x $y 0.33 0.27
     } else {
         centred poly $x $y 0.27 0.33
     }
     square polycont $x $y 0.17
-    centred locali $x $y 0.17 0.33
+    if {$liAlong eq "x"} {
+        centred locali $x $y 0.33 0.17
+    } else {
+        centred locali $x $y 0.17 0.33
+    }
 }
 
 # mcon, with met1 0.06 beyond it along x and 0.03 along y
@@ -188,14 +200,43 @@ proc drawFrame {} {
     rect nwell 0 $frame::wellBottom $w $h
 
     # control tracks
-    foreach x [list $frame::xCLK $frame::xSLEEP $frame::xSLEEPB \
-                   $frame::xSAVE $frame::xSAVEB $frame::xCLAMP] {
-        m2Track $x
+    foreach name $frame::tracks {
+        m2Track [set frame::x$name]
     }
 
     # always-on supply
     set half [expr {$frame::kapwrWidth / 2.0}]
     rect metal3 [expr {$frame::xKAPWR - $half}] 0 [expr {$frame::xKAPWR + $half}] $h
+}
+
+# D and Q stubs and the ports of a slice, labelled on its own metal
+proc slicePins {} {
+    set h $frame::height
+    set r $frame::railHalf
+    set k [expr {$frame::kapwrWidth / 2.0}]
+    set t [expr {$frame::trackWidth / 2.0}]
+    set s [expr {$frame::stubWidth / 2.0}]
+    lassign $frame::dStub dLow dHigh
+    lassign $frame::qStub qLow qHigh
+
+    rect metal2 [expr {$frame::xD - $s}] $dLow [expr {$frame::xD + $s}] $dHigh
+    rect metal2 [expr {$frame::xQ - $s}] $qLow [expr {$frame::xQ + $s}] $qHigh
+
+    set index 1
+    foreach name $frame::tracks {
+        set x [set frame::x$name]
+        pin $name metal2 [expr {$x - $t}] 0 [expr {$x + $t}] $h $index input \
+            [expr {$name eq "CLK" ? "clock" : "signal"}]
+        incr index
+        if {$name eq "CLK"} {
+            pin D metal2 [expr {$frame::xD - $s}] $dLow [expr {$frame::xD + $s}] $dHigh $index input signal
+            incr index
+        }
+    }
+    pin KAPWR metal3 [expr {$frame::xKAPWR - $k}] 0 [expr {$frame::xKAPWR + $k}] $h $index inout power
+    pin VGND  metal1 0 0 $frame::width $r [incr index] inout ground
+    pin VPWR  metal1 0 [expr {$h - $r}] $frame::width $h [incr index] inout power
+    pin Q     metal2 [expr {$frame::xQ - $s}] $qLow [expr {$frame::xQ + $s}] $qHigh [incr index] output signal
 }
 
 # p-tap to VGND and n-tap to KAPWR, both under the KAPWR track
