@@ -21,7 +21,8 @@ MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG   := signoff/retention.toml
 
 .PHONY: all views mag lef gds extract lib verilog update-mag update-views \
-        update-lib probe datasheet column-energy sleep-order signoff test test-models clean
+        update-lib probe datasheet column-energy constraint-points sleep-order signoff test \
+        test-models clean
 
 all: views lib signoff
 
@@ -124,6 +125,10 @@ datasheet: extract
 # one column bit's data energy against the committed typical Liberty
 column-energy: build/extracted/ir_col4_c2mos.spice
 	tclsh benches/column_energy.tcl signoff/retention.limits.toml $(TYPICAL) build/column_energy
+
+# setup and hold between and beyond the entries of the committed libraries
+constraint-points: $(CHARCELLS:%=build/extracted/%.spice)
+	tclsh benches/constraint_points.tcl -jobs $(JOBS)
 
 # order and wake delay of the sleep tracks, on the extracted slice unless
 # NETLIST names another netlist of it

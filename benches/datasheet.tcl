@@ -44,6 +44,7 @@ namespace eval datasheet {
         load            {kind nand2}
         clock_slews     {1e-10}
         data_slews      {1e-10}
+        settled_slew    1e-10
         constraint_load {kind nand2}
     }]
 }

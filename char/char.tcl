@@ -8,10 +8,14 @@ foreach part {ngspice corners cells decks measure liberty bench report} {
 }
 
 namespace eval char {
-    # Table indices in s and F. A constraint run holds its first clock pulse
-    # for capture, waits gap before the tested edge and ends settle after
-    # it. The searches start from the nearest point already found and stop
-    # within the tolerance, and every run counts against the limit.
+    # Table indices in s and F. The constraint indices span the same
+    # transitions as the delay tables, and their CLK entries are close,
+    # because hold with D rising bends over the whole CLK range, and a timer
+    # reads the tables along straight lines. A constraint run holds its first
+    # clock pulse for capture, waits gap before the tested edge and ends
+    # settle after it. The searches start from the nearest point already
+    # found and stop within the tolerance, and every run counts against the
+    # limit.
     variable plan [dict create \
         slews           {1e-11 4e-11 1.2e-10 4e-10 1.2e-9} \
         loads           {5e-16 2e-15 6e-15 1.5e-14 4e-14} \
@@ -20,8 +24,9 @@ namespace eval char {
         gap             1.5e-9 \
         step            1e-11 \
         load            {kind capacitor value 2e-15} \
-        clock_slews     {5e-11 5e-10} \
-        data_slews      {5e-11 5e-10} \
+        clock_slews     {1e-11 3e-11 8e-11 1.5e-10 2.5e-10 4e-10 6e-10 9e-10 1.2e-9} \
+        data_slews      {1e-11 3.5e-10 1.2e-9} \
+        settled_slew    5e-11 \
         constraint_load {kind capacitor value 2e-15} \
         limit           20 \
         tolerance       1e-12 \

@@ -426,11 +426,30 @@ proc liberty::read_table {timing name} {
                 index_1 $index_1 index_2 $index_2 values $values]
 }
 
-# position below a point in an index and the weight of the next entry
-proc liberty::bracket {index point axis} {
+# Refuses a table whose template does not name the variables given, as a
+# list of variable_1 and variable_2 with the quantity each must be.
+proc liberty::check_axes {library table variables} {
+    set name [dict get $table template]
+    set found [children $library lu_table_template $name]
+    if {[llength $found] != 1} {
+        error "no single lu_table_template $name for table [dict get $table name] in [describe $library]"
+    }
+    set attributes [dict get [lindex $found 0] attributes]
+    foreach {variable expected} $variables {
+        set given [expr {[dict exists $attributes $variable] ? [dict get $attributes $variable] : "nothing"}]
+        if {$given ne $expected} {
+            error "lu_table_template $name of table [dict get $table name] has $variable $given, expected $expected"
+        }
+    }
+}
+
+# Position below a point in an index and the weight of the next entry. A
+# point outside the range is refused unless extend is set, and then it takes
+# the two entries at that end with a weight below 0 or above 1.
+proc liberty::bracket {index point axis {extend 0}} {
     set first [lindex $index 0]
     set last [lindex $index end]
-    if {$point < $first || $point > $last} {
+    if {!$extend && ($point < $first || $point > $last)} {
         error "$axis $point is outside the table's range $first to $last"
     }
     if {[llength $index] == 1} {
@@ -448,6 +467,16 @@ proc liberty::bracket {index point axis} {
 # Linear (one index) or bilinear (two indices) interpolation. A point outside
 # the index range is refused, never extrapolated.
 proc liberty::interpolate {table x1 {x2 ""}} {
+    return [Lookup $table $x1 $x2 0]
+}
+
+# The value that a static timer reads: interpolated inside the index range
+# and extrapolated along the two end entries outside it.
+proc liberty::extrapolate {table x1 {x2 ""}} {
+    return [Lookup $table $x1 $x2 1]
+}
+
+proc liberty::Lookup {table x1 x2 extend} {
     set values [dict get $table values]
     set twoIndex [expr {[llength [dict get $table index_2]] > 0}]
     foreach {name point} [list x1 $x1 x2 $x2] {
@@ -462,7 +491,7 @@ proc liberty::interpolate {table x1 {x2 ""}} {
         }
     }
 
-    lassign [bracket [dict get $table index_1] $x1 "index_1 point"] row rowWeight
+    lassign [bracket [dict get $table index_1] $x1 "index_1 point" $extend] row rowWeight
     set next [expr {min($row + 1, [llength [dict get $table index_1]] - 1)}]
     if {!$twoIndex} {
         set low [lindex $values $row]
@@ -470,7 +499,7 @@ proc liberty::interpolate {table x1 {x2 ""}} {
         return [expr {$low + ($high - $low) * $rowWeight}]
     }
 
-    lassign [bracket [dict get $table index_2] $x2 "index_2 point"] column columnWeight
+    lassign [bracket [dict get $table index_2] $x2 "index_2 point" $extend] column columnWeight
     set right [expr {min($column + 1, [llength [dict get $table index_2]] - 1)}]
     set lowRow [expr {[lindex $values $row $column] \
                           + ([lindex $values $row $right] - [lindex $values $row $column]) * $columnWeight}]

@@ -107,7 +107,23 @@ proc session::guess {found seed partner i j} {
     return {}
 }
 
-# Every point of one constraint table, with the lines that report it.
+# Settled clock-to-Q of each output for a constraint kind at one CLK
+# transition: the setup run whose Q moves the same way, at the far end of the
+# range and the settled D transition.
+proc session::settled_delays {sessionName cell corner plan kind clock_slew} {
+    variable settled
+    set settled_kind [dict get $settled $kind]
+    set probe [probe $sessionName $cell $corner $plan $settled_kind $clock_slew \
+        [dict get $plan settled_slew] [dict get $plan bracket]]
+    if {![dict get $probe good]} {
+        error "$settled_kind fails at the far end of the range at a CLK transition of $clock_slew s"
+    }
+    return [dict get $probe delays]
+}
+
+# Every point of one constraint table, with the lines that report it. Each
+# row takes its settled clock-to-Q from the table named in references, or
+# runs it before its first point.
 proc session::constraint_table {sessionName cell corner plan kind seed partner references} {
     set clock_slews [dict get $plan clock_slews]
     set data_slews [dict get $plan data_slews]
@@ -126,9 +142,12 @@ proc session::constraint_table {sessionName cell corner plan kind seed partner r
             if {$slope ne ""} {
                 dict set point slope $slope
             }
-            if {[dict exists $references $i]} {
-                dict set point reference [dict get $references $i]
+            if {![dict exists $references $i]} {
+                dict set references $i [settled_delays $sessionName $cell $corner $plan $kind \
+                    [lindex $clock_slews $i]]
+                incr runs
             }
+            dict set point reference [dict get $references $i]
             if {[dict exists $seed $i,$j]} {
                 dict set point guess $guess
             } elseif {$guess ne ""} {
@@ -187,6 +206,108 @@ proc session::seed_table {path kind plan} {
 }
 
 # =============================================================================
+# Constraint points
+# =============================================================================
+
+# One constraint point at any CLK and D transition: a run at the check
+# offset, and the boundary searched from there or from the seed. Each point is a dict of kind,
+# clock and data transitions and check offset, all in s. A point with a seed,
+# the same point of another cell, searches from the seed in steps under the
+# tolerance, as a column's tables do.
+proc session::point {sessionName cell corner plan point references} {
+    foreach key {kind clock data check} {
+        if {![dict exists $point $key]} {
+            error "constraint point has no $key"
+        }
+        set $key [dict get $point $key]
+    }
+    set bracket [dict get $plan bracket]
+    set settings [dict create near [expr {-$bracket}] far $bracket \
+        tolerance [dict get $plan tolerance] limit [dict get $plan limit] \
+        ratio [dict get $plan ratio] span [dict get $plan span] reference $references]
+    if {[dict exists $point seed]} {
+        dict set settings guess [dict get $point seed]
+    } else {
+        dict set settings guess $check
+        dict set settings step [dict get $plan neighbour_step]
+    }
+
+    set checked [probe $sessionName $cell $corner $plan $kind $clock $data $check]
+    set ratio 0.0
+    if {[dict get $checked good]} {
+        foreach delay [dict get $checked delays] reference $references {
+            set ratio [expr {max($ratio, $delay / $reference)}]
+        }
+    }
+
+    # a search run at the check offset takes the check run's result
+    set result [search::boundary [list session::reuse $checked $check \
+        [list session::probe $sessionName $cell $corner $plan $kind $clock $data]] $settings]
+    set runs [dict get $result steps]
+    if {$check ni [lmap step [dict get $result trace] {lindex $step 1}]} {
+        incr runs
+    }
+    return [dict create good [dict get $checked good] ratio $ratio value [dict get $result value] \
+        width [dict get $result width] steps $runs trace [dict get $result trace]]
+}
+
+# A probe that answers the offset already run from its result, and runs
+# every other offset.
+proc session::reuse {result offset probe at} {
+    if {$at == $offset} {
+        return $result
+    }
+    return [{*}$probe $at]
+}
+
+# Every point of the job, with the lines that report it. The settled
+# clock-to-Q is run once for each settled table and CLK transition.
+proc session::points {sessionName cell corner plan points} {
+    variable settled
+    set known [dict create]
+    set lines {}
+    set runs 0
+    set number 0
+    foreach point $points {
+        set kind [dict get $point kind]
+        set key [dict get $settled $kind],[dict get $point clock]
+        if {![dict exists $known $key]} {
+            dict set known $key [settled_delays $sessionName $cell $corner $plan $kind [dict get $point clock]]
+            incr runs
+        }
+        try {
+            set result [point $sessionName $cell $corner $plan $point [dict get $known $key]]
+        } on error {message} {
+            error "point $number ($kind): $message"
+        }
+        incr runs [dict get $result steps]
+        foreach name {value width steps good ratio} {
+            lappend lines [format "point_%d_%s = %.7e" $number $name [dict get $result $name]]
+        }
+        lappend lines "# point_$number trace: [lmap step [dict get $result trace] {
+            format {%s %.2f %s} [lindex $step 0] [expr {[lindex $step 1] * 1e12}] [lindex $step 2]
+        }]"
+        incr number
+    }
+    return [dict create lines $lines runs $runs]
+}
+
+# The points with the values that another cell's session printed for the
+# same points, from a log that must be clean.
+proc session::seed_points {path points} {
+    set names {}
+    for {set number 0} {$number < [llength $points]} {incr number} {
+        lappend names point_${number}_value
+    }
+    set values [ngspice::values [ngspice::clean_log $path] $names]
+    set seeded {}
+    foreach point $points name $names {
+        lappend seeded [dict replace $point seed [dict get $values $name]]
+    }
+    return $seeded
+}
+
+# =============================================================================
 # Session
 # =============================================================================
 
@@ -224,6 +345,21 @@ proc session::run {job} {
                 ngspice::send ::session::ngspice [decks::set_load $cell $bench_load $bench_load]
                 ngspice::send ::session::ngspice [decks::delay $name $cell $corner $plan]
                 set runs [expr {[llength [dict get $plan slews]] * [llength [dict get $plan loads]]}]
+            }
+            points {
+                if {![dict exists $job points]} {
+                    error "job has no points"
+                }
+                ngspice::send ::session::ngspice [decks::set_load $cell $bench_load [dict get $plan constraint_load]]
+                set points [dict get $job points]
+                if {[dict exists $job seeds points]} {
+                    set points [seed_points [dict get $job seeds points] $points]
+                }
+                set table [points ::session::ngspice $cell $corner $plan $points]
+                foreach line [dict get $table lines] {
+                    ngspice::note ::session::ngspice $line
+                }
+                set runs [dict get $table runs]
             }
             pins {
                 if {[dict get $bench_load kind] eq "capacitor"} {

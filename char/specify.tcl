@@ -98,18 +98,7 @@ proc specify::check_units {library} {
 # Delay tables must have input transition on index_1 and load on index_2,
 # as the targets are picked per axis.
 proc specify::check_axes {library table} {
-    set name [dict get $table template]
-    set found [liberty::children $library lu_table_template $name]
-    if {[llength $found] != 1} {
-        error "no single lu_table_template $name for table [dict get $table name] in [liberty::describe $library]"
-    }
-    set attributes [dict get [lindex $found 0] attributes]
-    foreach {variable expected} {variable_1 input_net_transition variable_2 total_output_net_capacitance} {
-        set given [expr {[dict exists $attributes $variable] ? [dict get $attributes $variable] : "nothing"}]
-        if {$given ne $expected} {
-            error "lu_table_template $name of table [dict get $table name] has $variable $given, expected $expected"
-        }
-    }
+    liberty::check_axes $library $table {variable_1 input_net_transition variable_2 total_output_net_capacitance}
 }
 
 # the one timing group of a pin with related pin and timing type

@@ -80,15 +80,17 @@ figures are defined below.
    * - Setup, hold
      - The least offset between the 50% points of D and CLK at which Q takes
        the right value and its clock-to-Q stays within 1.1 times the settled
-       value, for D rising and falling, at CLK and D transitions of 0.05 and
-       0.5 ns, with 2 fF on Q. The settled value is the clock-to-Q with D
-       moved 1.5 ns before the clock, at the far end of the search range of
-       1.5 ns on either side of it. It is taken once for each CLK transition
-       and each edge of Q, at the first D transition, and the hold tables
-       take it from the setup table whose Q moves the same way. Each run
-       clocks in the starting level with a 1 ns CLK pulse, moves D at least
-       1.5 ns later and reads Q 1 ns after the last edge. The search is
-       described in section 2.2.
+       value, for D rising and falling, with 2 fF on Q. The tables hold CLK
+       transitions of 0.01, 0.03, 0.08, 0.15, 0.25, 0.4, 0.6, 0.9 and 1.2 ns
+       and D transitions of 0.01, 0.35 and 1.2 ns, so they span the pins'
+       max_transition and a timer never extrapolates them (section 6). The
+       settled value is the clock-to-Q with D moved 1.5 ns before the clock,
+       at the far end of the search range of 1.5 ns on either side of it. It
+       is taken once for each CLK transition and each edge of Q, at a D
+       transition of 0.05 ns, and the hold tables take it from the setup
+       table whose Q moves the same way. Each run clocks in the starting
+       level with a 1 ns CLK pulse, moves D at least 1.5 ns later and reads
+       Q 1 ns after the last edge. The search is described in section 2.2.
    * - Pin capacitance
      - Charge taken from the input's source over a 0.1 ns edge, divided by
        VDD. D is taken with CLK low and with CLK high, and the greater is
@@ -267,16 +269,104 @@ factor of about 1.5. The run of 2026-12-20 gave the figures below.
      - 23.34 fJ
      - 1.3%
 
+-------------------------------------
+6. Setup and hold between the entries
+-------------------------------------
+
+A timer reads a constraint table along straight lines between its entries,
+and beyond the last entry along the line through the last two. ``make
+constraint-points`` (benches/constraint_points.tcl) re-simulates both cells
+at both corners where a timer reads the committed tables between their
+entries. For each pair of transitions below and each of setup and hold with
+D rising and falling, it reads the figure as OpenSTA does and runs the
+extracted cell in one ngspice session for each cell and corner, with 2 fF
+on Q and the held inputs of the tables. It makes two measurements at each
+point.
+
+* A check run with D at the read figure, moved to the side where the cell
+  works by 5% of it or 2 ps, whichever is greater. For hold the cell must
+  keep the old value. For setup it must capture the new value with a
+  clock-to-Q of at most 1.1 times the settled value.
+* A search of the figure by the definitions of sections 2 and 2.2, started
+  from the check run. The read figure may lie below the simulated one by at
+  most 5% of the simulated figure or 2 ps, whichever is greater.
+
+A point meets where both hold, and any other point fails the bench and CI.
+The column's searches start from the slice's figures at the same point. The
+pairs of CLK and D transitions are given below. Every pair is taken for all
+four tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - CLK, D transition (ns)
+     - Where a timer reads the tables
+   * - 0.01, 0.01
+     - The first entries
+   * - 0.05, 1.2; 1.2, 0.05; 1.2, 1.2; 0.25, 0.05; 0.05, 0.25; 0.25, 0.25;
+       0.8, 0.8
+     - Points where tables of two entries a side, at 0.05 and 0.5 ns,
+       were read beyond or between their entries
+   * - 0.05, 0.1; 0.2, 0.2; 0.32, 0.7; 0.5, 0.1; 0.75, 0.7; 1.05, 0.2
+     - Between the entries of the present tables
+
+The run of 2026-12-21T02:58Z on 2 cores gave the results below, which
+doc/constraint_points.csv lists point by point. Every check run worked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 10 32 30
+
+   * - Cell
+     - Corner
+     - Points met
+     - Largest shortfall of the read figure
+     - Least margin to the limit
+   * - ir_dffp_c2mos_1
+     - tt
+     - 56 of 56
+     - 11.1 ps, setup, D rising at CLK 0.32 ns, D 0.7 ns
+     - 1.2 ps, setup, D rising at CLK 0.32 ns, D 0.7 ns
+   * - ir_dffp_c2mos_1
+     - ss_hot
+     - 56 of 56
+     - 11.6 ps, setup, D falling at CLK 0.32 ns, D 0.7 ns
+     - 2.9 ps, setup, D rising at CLK 1.2 ns, D 0.05 ns
+   * - ir_col4_c2mos
+     - tt
+     - 56 of 56
+     - 10.3 ps, setup, D rising at CLK 0.32 ns, D 0.7 ns
+     - 2.0 ps, setup, D rising at CLK 0.32 ns, D 0.7 ns
+   * - ir_col4_c2mos
+     - ss_hot
+     - 56 of 56
+     - 11.7 ps, setup, D falling at CLK 0.32 ns, D 0.7 ns
+     - 2.9 ps, setup, D rising at CLK 1.2 ns, D 0.05 ns
+
+Setup bends over the D transition, so the tables come nearest the limit
+between the D entries of 0.35 and 1.2 ns, at tt. Hold with D rising bends
+over the whole CLK range, which sets the nine CLK entries.
+
+tests/constraint_points.test holds the bench's limits to cases just past
+them, its reading of the tables to hand calculations beyond both ends of the
+index, and its logs and library input to missing and garbled cases. It also
+reads the committed ss_hot library with OpenSTA (``report_checks``, hold
+with D falling at a 0.05 ns CLK and a 1.2 ns D transition) and requires its
+library hold time to equal the bench's figure to 0.5 ps.
+
 -------------------------
-6. Baseline at a glance
+7. Baseline at a glance
 -------------------------
 
-The figures of ir_dffp_c2mos_1 below are read from the committed libraries,
-which ``make lib`` wrote on 2026-12-20 with ngspice-45 after the frame gained
-its SAVE, SAVEB and CLAMP tracks. The Q wire crosses the three tracks, which
+The figures of ir_dffp_c2mos_1 below are read from the committed libraries.
+``make lib`` wrote their delay, energy, capacitance and leakage tables on
+2026-12-20 with ngspice-45 after the frame gained its SAVE, SAVEB and CLAMP
+tracks, and their setup and hold tables on 2026-12-21 with the indices of
+section 2. The Q wire crosses the three tracks, which
 add 0.07 fF to Q and 0.5 to 0.8 ps to the clock-to-Q of the libraries written
 at commit 25762b4. Clock-to-Q is interpolated at a 0.12 ns CLK transition and
-6 fF, and setup and hold are the entries at 0.05 ns on both pins.
+6 fF, and setup and hold at 0.05 ns on both pins, as a timer reads them.
 
 .. list-table::
    :header-rows: 1
@@ -292,11 +382,11 @@ at commit 25762b4. Clock-to-Q is interpolated at a 0.12 ns CLK transition and
      - 290 ps
      - 430 ps
    * - Setup, D rising and falling
-     - 149 ps, 173 ps
-     - 246 ps, 231 ps
+     - 146 ps, 172 ps
+     - 244 ps, 229 ps
    * - Hold, D rising and falling
-     - -40 ps, -152 ps
-     - -73 ps, -195 ps
+     - -37 ps, -150 ps
+     - -73 ps, -193 ps
    * - Capacitance of D and CLK
      - 2.20 fF, 7.79 fF
      - 2.19 fF, 7.80 fF
@@ -326,11 +416,11 @@ ones.
      - 289 ps
      - 429 ps
    * - Setup, D rising and falling
-     - 148 ps, 173 ps
-     - 246 ps, 231 ps
+     - 145 ps, 172 ps
+     - 243 ps, 229 ps
    * - Hold, D rising and falling
-     - -39 ps, -151 ps
-     - -73 ps, -194 ps
+     - -36 ps, -149 ps
+     - -72 ps, -192 ps
    * - Capacitance of each D bit and of CLK
      - 2.18 fF, 30.9 fF
      - 2.17 fF, 31.0 fF
@@ -339,11 +429,11 @@ ones.
      - 53.7 nW
 
 -----------
-7. Run time
+8. Run time
 -----------
 
-7.1 Profile of the characteriser before this change
----------------------------------------------------
+8.1 Profile of the characteriser of commit d0f53e4
+--------------------------------------------------
 
 The characteriser of commit d0f53e4 ran every table of a cell and corner in
 an ngspice process of its own, 28 processes for the baseline slice and its
@@ -440,7 +530,7 @@ models. The constraint tables took 70% of them (586 core-seconds in 448
 transients), and the column 75%. A column's run costs about four times a
 slice's, because the column holds four times the transistors.
 
-7.2 Profile of the characteriser now
+8.2 Profile of the characteriser now
 ------------------------------------
 
 Each cell and corner now takes one session for its delay, constraint and pin
@@ -549,13 +639,13 @@ the largest part. ngspice's time to expand a deck grows faster than the
 number of transistors in it, so the column's eight leakage copies take three
 times the slice's.
 
-7.3 Before and after
---------------------
+8.3 Sessions against processes
+------------------------------
 
 ``make lib`` was run on clean clones of commit d0f53e4 (before) and commit
 569053f (after) on 2 cores (``taskset -c 0,1``) with an empty HOME, in
-turn, four times each, on 2026-12-20. Commit 569053f writes the same
-libraries as commit 25762b4, whose constraint runs are 0.4 ns and half a D
+turn, four times each, on 2026-12-20. Commit 569053f wrote the same
+libraries as commit 25762b4, whose constraint runs were 0.4 ns and half a D
 ramp longer. The times are given below.
 
 .. list-table::
@@ -594,14 +684,14 @@ four pairs the after runs took 137 s and the before runs 382 s on average, a
 ratio of 0.36, which misses the third set for this change. Every after run
 met the 2.7 minutes (162 s). The miss is listed in signoff/pending.
 
-7.4 Tables against those of the earlier characteriser
------------------------------------------------------
+8.4 Sessions against processes, tables
+--------------------------------------
 
-The simulator's options, the table indices, the benches of the delay, pin
-and leakage tables and the definitions of section 2 are those of commit
-d0f53e4, except where given below. The libraries that the two
-characterisers write from the same extracted netlists differ as follows.
-Every other value is equal to the last printed digit.
+Commit 569053f kept the simulator's options, the table indices, the benches
+of the delay, pin and leakage tables and the definitions of commit d0f53e4,
+except where given below. The libraries that the two characterisers wrote
+from the same extracted netlists differed as follows. Every other value was
+equal to the last printed digit.
 
 .. list-table::
    :header-rows: 1
@@ -634,5 +724,5 @@ Every other value is equal to the last printed digit.
        set to 0 F for it, where the earlier deck had no load on Q. The
        simulator then takes other time steps.
 
-signoff's liberty, arcs and rebuilt checks pass on the new libraries as on
-the old, the column's D energies aside (section 5).
+signoff's liberty, arcs and rebuilt checks passed on the libraries of both
+commits, the column's D energies aside (section 5).

@@ -67,8 +67,9 @@ list. Every other bench, fault, test and study named below is planned.
 The findings of Design review of the plan and the fixes now in the plan are
 given in the table below. DR1 to DR10 came before design work, DR11 to DR16
 from the review of the first landing, DR19 from the review of the budgets
-after the third landing, and DR22 and DR23 from the review of the frame
-against the sleep-embedded slice.
+after the third landing, DR22 and DR23 from the review of the frame
+against the sleep-embedded slice, and DR24 from a re-simulation of the
+baseline's constraints.
 
 .. list-table::
    :header-rows: 1
@@ -304,7 +305,7 @@ against the sleep-embedded slice.
        column's from its slice's. The baseline pair is held to 2.7 minutes
        and to a third of its time before the change (the plan, section 11).
      - Existing: the search's tests, the before and after pair of ``make
-       lib`` with its profile (Characterisation, section 7), the projection
+       lib`` with its profile (Characterisation, section 8), the projection
        in the README's stage table, and the CI run on a clean clone.
    * - DR22
      - With its break-before-make control and a reserve inverter in every
@@ -336,6 +337,12 @@ against the sleep-embedded slice.
        0.3 ns keep both values, and the wake delay is 1.4 ns. Planned: the
        same bench on the extracted slice, retention_sleep, and the column's
        bench through the buffer.
+   * - DR24
+     - Constraint tables with entries at 0.05 and 0.5 ns only made a timer
+       extrapolate to 1.2 ns, reading hold up to 97 ps short.
+     - High
+     - CLK entries at nine transitions, D at three, from 0.01 to 1.2 ns.
+     - Existing: ``make constraint-points`` in CI.
 
 -----------------------------------------------------
 3. Findings from reading the plan and specification

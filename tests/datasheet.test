@@ -25,11 +25,11 @@ set slew_ns     0.1
 # are at least 40% off and a factor of 2 at least 50%.
 set clock_to_q_tolerance 0.05
 
-# Setup and hold are held to 15 ps. The Liberty tables hold only 0.05 and
-# 0.5 ns, so the figure at 0.1 ns is read off a straight line over 0.45 ns.
-# A parabola that stands a quarter of the largest change in any table
-# (150 ps) off that line at mid-span stands 15 ps off it at 0.1 ns. Swapped
-# edges are at least 44 ps apart.
+# Setup and hold are held to 15 ps. The bench loads Q with a nand2_1 input
+# where the tables have 2 fF, and the tables are read between their entries
+# at 0.1 ns, where the D index steps from 0.01 to 0.35 ns. At tt the
+# committed figures part by 3 to 7 ps, the most for hold with D rising.
+# Swapped edges are at least 48 ps apart.
 set constraint_tolerance_ps 15
 
 # Leakage comes from the same deck, states and netlist as the Liberty, so

@@ -75,14 +75,14 @@ module ir_col4_c2mos (
     // specify from Liberty: begin
     specify
         (posedge CLK *> (Q +: D)) = (0.191, 0.289);
-        $setuphold(posedge CLK, posedge D[0], 0.242, 0.007, notifier_0);
-        $setuphold(posedge CLK, negedge D[0], 0.404, -0.151, notifier_0);
-        $setuphold(posedge CLK, posedge D[1], 0.242, 0.007, notifier_1);
-        $setuphold(posedge CLK, negedge D[1], 0.404, -0.151, notifier_1);
-        $setuphold(posedge CLK, posedge D[2], 0.242, 0.007, notifier_2);
-        $setuphold(posedge CLK, negedge D[2], 0.404, -0.151, notifier_2);
-        $setuphold(posedge CLK, posedge D[3], 0.242, 0.007, notifier_3);
-        $setuphold(posedge CLK, negedge D[3], 0.404, -0.151, notifier_3);
+        $setuphold(posedge CLK, posedge D[0], 0.327, 0.032, notifier_0);
+        $setuphold(posedge CLK, negedge D[0], 0.629, -0.131, notifier_0);
+        $setuphold(posedge CLK, posedge D[1], 0.327, 0.032, notifier_1);
+        $setuphold(posedge CLK, negedge D[1], 0.629, -0.131, notifier_1);
+        $setuphold(posedge CLK, posedge D[2], 0.327, 0.032, notifier_2);
+        $setuphold(posedge CLK, negedge D[2], 0.629, -0.131, notifier_2);
+        $setuphold(posedge CLK, posedge D[3], 0.327, 0.032, notifier_3);
+        $setuphold(posedge CLK, negedge D[3], 0.629, -0.131, notifier_3);
     endspecify
     // specify from Liberty: end
 

@@ -63,8 +63,8 @@ module ir_dffp_c2mos_1 (
     // specify from Liberty: begin
     specify
         (posedge CLK => (Q +: D)) = (0.191, 0.290);
-        $setuphold(posedge CLK, posedge D, 0.242, 0.007, notifier);
-        $setuphold(posedge CLK, negedge D, 0.404, -0.152, notifier);
+        $setuphold(posedge CLK, posedge D, 0.328, 0.032, notifier);
+        $setuphold(posedge CLK, negedge D, 0.630, -0.132, notifier);
     endspecify
     // specify from Liberty: end
 

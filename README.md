@@ -57,7 +57,8 @@ Two commands set up a fresh machine. Run them from the repository's root.
 CI runs `.ci/run`, which checks the tools, installs the Debian packages it
 lacks, runs `make test`, draws every layout and builds the views,
 characterises the cells (`make lib`), checks the column's data energy
-(`make column-energy`), routes the block (`make block`), runs `signoff run
+(`make column-energy`) and the setup and hold tables between their entries
+(`make constraint-points`), routes the block (`make block`), runs `signoff run
 signoff/retention.toml` whole, prints signoff/pending and stage times, and
 ends with a line `N passed, N failed`. `make lib JOBS=N` sets the number of
 ngspice processes that run at once (2 by default).
@@ -112,6 +113,7 @@ Generated files are committed with their generators.
 | cells/CELL/CELL.v | char/specify.tcl, from the hand model char/models/CELL.v and the committed tt Liberty, for the slice and the column | `make update-lib` |
 | doc/leakage_probe.csv, doc/leakage_probe.rst | benches/leakage_probe.tcl over ngspice | `make probe` |
 | doc/datasheet_bench.csv, doc/datasheet_bench.rst | benches/datasheet.tcl over ngspice | `make datasheet` |
+| doc/constraint_points.csv | benches/constraint_points.tcl over ngspice, against the committed libraries | `make constraint-points` |
 | doc/sleep_order.rst, doc/sleep_order.csv, doc/write_low.csv | benches/sleep_order.tcl and benches/write_low.tcl over ngspice, on the netlist given by NETLIST | `make sleep-order` |
 
 `make mag` draws every layout into build/mag, with a fixed timestamp, and
@@ -150,7 +152,7 @@ The folders hold the items below.
 | --- | --- |
 | cells/CELL/ | Layout (.mag), hand-written schematic (.cdl) and Verilog model (.v) |
 | magic/ | Drawing scripts, the batch scripts that write GDS and LEF, and the frame's keep-out check |
-| benches/ | ngspice decks and their benches (leakage probe and hand sum, datasheet, column data energy) |
+| benches/ | ngspice decks and their benches (leakage probe and hand sum, datasheet, column data energy, setup and hold between table entries, sleep order and write of S low) |
 | char/ | Characteriser, table sessions, constraint search, deck templates, the benches' runner and result writers, Liberty writer and reader, specify writer, hand-written model functions (char/models) |
 | block/ | The routed block: accumulator RTL, SDC, flow settings, column placement, tap, grid and grid repair scripts |
 | lef/, lib/ | Committed LEF and Liberty views |
@@ -181,7 +183,7 @@ projection of section 8.1.
 
 `make lib` for the two cells took 382 s on commit d0f53e4 and 137 s on
 commit 569053f, on average over four pairs run in turn on the same cores
-(Characterisation, section 7.3). The average misses the third that the
+(Characterisation, section 8.3). The average misses the third that the
 change was held to, and the miss is listed in signoff/pending.
 
 The device probe (`make probe`) and the datasheet bench (`make datasheet`) are
@@ -194,7 +196,7 @@ default pool of 2 ngspice processes. The datasheet bench run of
 
 The projection below estimates `make lib` for the seven characterised cells
 of the first release from the profile of the run of commit 569053f at
-2026-12-20T17:07Z (Characterisation, section 7.2). The cost of a run is
+2026-12-20T17:07Z (Characterisation, section 8.2). The cost of a run is
 taken to grow with the cell's transistors, counted from the plan's circuits
 as 50 for the sleep-embedded slice, 40 for the header-gated slice and 30 for
 the buffer, and a column holds four slices and the buffer. A retaining cell
