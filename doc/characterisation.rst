@@ -533,13 +533,14 @@ slice's, because the column holds four times the transistors.
 8.2 Profile of the characteriser now
 ------------------------------------
 
-Each cell and corner now takes one session for its delay, constraint and pin
+Each cell and corner takes one session for its delay, constraint and pin
 tables and one deck for its leakage states. ``make lib`` writes the profile
 of its own run to build/char/profile.csv, with each session's time per table
-and number of transients. The profile below is of the run of commit 569053f at 2026-12-20T17:07Z on 2
-cores (``taskset -c 0,1``) with an empty HOME, the third pair of section
-7.3, in which ``make lib`` took 138 s. The session's load includes starting
-ngspice and reading the bench, and a leakage deck's time is its whole run.
+and number of transients. The profile below is of the CI run of commit
+fa3c70b on a clean clone, on 2 cores (``taskset -c 0,1``) with an empty
+HOME, started at 2026-12-21T03:12Z, in which ``make lib`` took 502 s. The
+session's load includes starting ngspice and reading the bench, and a
+leakage deck's time is its whole run.
 
 .. list-table::
    :header-rows: 1
@@ -554,90 +555,91 @@ ngspice and reading the bench, and a leakage deck's time is its whole run.
      - load
      - none
      - session
-     - 4.8 / 4.9
+     - 8.0 / 8.1
    * - ir_dffp_c2mos_1
      - delay
      - 25 / 25
      - session
-     - 7.2 / 7.4
+     - 17.3 / 17.0
    * - ir_dffp_c2mos_1
      - setup_rise
-     - 24 / 26
+     - 102 / 103
      - session
-     - 1.9 / 2.8
+     - 25.1 / 28.4
    * - ir_dffp_c2mos_1
      - setup_fall
-     - 32 / 26
+     - 146 / 129
      - session
-     - 3.1 / 2.5
+     - 34.3 / 32.1
    * - ir_dffp_c2mos_1
      - hold_rise
-     - 28 / 26
+     - 126 / 125
      - session
-     - 2.9 / 2.9
+     - 22.8 / 29.6
    * - ir_dffp_c2mos_1
      - hold_fall
-     - 27 / 24
+     - 121 / 120
      - session
-     - 3.8 / 2.6
+     - 24.8 / 28.0
    * - ir_dffp_c2mos_1
      - pins
      - 1 / 1
      - session
-     - 0.3 / 0.4
+     - 1.1 / 0.7
    * - ir_dffp_c2mos_1
      - leakage
      - 1 operating point
      - deck
-     - 5.7 / 6.4
+     - 9.7 / 9.0
    * - ir_col4_c2mos
      - load
      - none
      - session
-     - 5.5 / 6.0
+     - 8.3 / 9.0
    * - ir_col4_c2mos
      - delay
      - 25 / 25
      - session
-     - 49.0 / 48.3
+     - 57.0 / 57.3
    * - ir_col4_c2mos
      - setup_rise
-     - 12 / 11
+     - 76 / 83
      - session
-     - 6.8 / 6.8
+     - 62.8 / 68.1
    * - ir_col4_c2mos
      - setup_fall
-     - 13 / 13
+     - 86 / 89
      - session
-     - 8.2 / 7.7
+     - 68.1 / 78.5
    * - ir_col4_c2mos
      - hold_rise
-     - 9 / 8
+     - 64 / 65
      - session
-     - 5.1 / 4.5
+     - 53.1 / 52.5
    * - ir_col4_c2mos
      - hold_fall
-     - 10 / 10
+     - 67 / 69
      - session
-     - 7.3 / 7.0
+     - 58.8 / 69.4
    * - ir_col4_c2mos
      - pins
      - 1 / 1
      - session
-     - 2.1 / 1.5
+     - 3.3 / 3.6
    * - ir_col4_c2mos
      - leakage
      - 1 operating point
      - deck
-     - 17.3 / 19.1
+     - 28.3 / 26.5
 
-The processes took 263 core-seconds, of which about 45 were spent loading
-models. A slice's constraint point now takes 6.6 runs on average and a
-column's 2.7, where each took 14 before, and the 448 constraint transients
-of each corner became 155 at tt and 144 at ss_hot. The column's delay table, 97 core-seconds, is now
-the largest part. ngspice's time to expand a deck grows faster than the
-number of transistors in it, so the column's eight leakage copies take three
-times the slice's.
+The processes took 1,001 core-seconds. The constraint tables took 736 of
+them, 74%, in 27 points a table. A slice's point takes 4.5 runs on average
+and a column's, which starts from its slice's point, 2.8. A slice's run
+takes about 0.23 s and a column's 0.85 s, against 0.11 s and 0.62 s with
+entries at 0.05 and 0.5 ns only, because the runs at the long transitions
+are longer. The column waits for its slice, so the two sessions of a corner
+run one after the other, the slice's for 134 to 144 s and the column's for
+312 to 339 s.
 
 8.3 Sessions against processes
 ------------------------------

@@ -164,27 +164,31 @@ The folders hold the items below.
 ## 8. CI time
 
 The stage times below were measured on 2 cores with `taskset -c 0,1 .ci/run`
-on a clean clone of commit 881c8e9, with an empty HOME, on 2026-12-20T19:36Z.
-The budget for the whole of CI is 60 minutes on 2 cores. Of it, 15 minutes
-is the characterisation of every cell of the first release at both corners,
-25 minutes the sign-off and 8 minutes the block flow. The last row is the
-projection of section 8.1.
+on a clean clone of commit fa3c70b, with an empty HOME, started at
+2026-12-21T03:12Z. The budget for the whole of CI is 60 minutes on 2 cores.
+Of it, 15 minutes is the characterisation of every cell of the first release
+at both corners, 25 minutes the sign-off with its benches and 8 minutes the
+block flow. The constraint bench counts against the sign-off's share. The
+last row is the projection of section 8.1.
 
 | Stage | Wall time |
 | --- | --- |
-| tests (`make test`) | 10 s |
-| views (`make views`, drawing and Verilog included) | 5 s |
-| char (`make lib`, extraction included, ir_dffp_c2mos_1 and ir_col4_c2mos at both corners) | 135 s |
-| energy (`make column-energy`) | 9 s |
-| block (`make block`) | 85 s |
-| signoff (`signoff run signoff/retention.toml`, the fault's flow run included) | 271 s |
-| Whole of `.ci/run` | 515 s |
-| char projected for the seven cells of the first release | 1,018 s, over the 900 s of the budget |
+| tests (`make test`) | 16 s |
+| views (`make views`, drawing and Verilog included) | 6 s |
+| char (`make lib`, extraction included, ir_dffp_c2mos_1 and ir_col4_c2mos at both corners) | 511 s |
+| energy (`make column-energy`) | 12 s |
+| points (`make constraint-points`) | 287 s |
+| block (`make block`) | 127 s |
+| signoff (`signoff run signoff/retention.toml`, the fault's flow run included) | 316 s |
+| Whole of `.ci/run` | 1,275 s |
+| char projected for the seven cells of the first release | 4,645 s, over the 900 s of the budget |
 
 `make lib` for the two cells took 382 s on commit d0f53e4 and 137 s on
 commit 569053f, on average over four pairs run in turn on the same cores
-(Characterisation, section 8.3). The average misses the third that the
-change was held to, and the miss is listed in signoff/pending.
+(Characterisation, section 8.3). The constraint tables of commit fa3c70b,
+with 27 points each where there were 4, raised it to 502 s, over the 2.7
+minutes (162 s) of the baseline pair's share. Both misses are listed in
+signoff/pending.
 
 The device probe (`make probe`) and the datasheet bench (`make datasheet`) are
 not part of CI. On commit 90aca65 and 2 cores the probe took 19 s with its
@@ -195,32 +199,32 @@ default pool of 2 ngspice processes. The datasheet bench run of
 ### 8.1 Projection for the first release
 
 The projection below estimates `make lib` for the seven characterised cells
-of the first release from the profile of the run of commit 569053f at
-2026-12-20T17:07Z (Characterisation, section 8.2). The cost of a run is
-taken to grow with the cell's transistors, counted from the plan's circuits
-as 50 for the sleep-embedded slice, 40 for the header-gated slice and 30 for
-the buffer, and a column holds four slices and the buffer. A retaining cell
-has twice the baseline's constraint tables, with the SLEEP or A constraints
-beside setup and hold, at the baseline's runs per point, twice its pin run
-for the five sleep tracks, and sixteen leakage states. The buffer has a
-delay table from A and no constraints. A leakage deck takes the 6 s load and
-an expansion time that grows as the 1.67th power of its transistors, fitted
-to the slice's and the column's decks, and a retaining column's states are
-split over eight decks. The table gives core-seconds per corner.
+of the first release from the profile of the CI run of commit fa3c70b
+(Characterisation, section 8.2), as the mean of its two corners. The cost of
+a run is taken to grow with the cell's transistors, counted from the plan's
+circuits as 50 for the sleep-embedded slice, 40 for the header-gated slice
+and 30 for the buffer, and a column holds four slices and the buffer. A
+retaining cell has twice the baseline's constraint tables, with the SLEEP or
+A constraints beside setup and hold, at the baseline's runs per point, and
+twice its pin run for the five sleep tracks. The buffer has a delay table
+from A and no constraints. The leakage decks are those of the projection of
+commit 569053f, sixteen states for a retaining cell and a retaining column's
+states split over eight decks, scaled by the time that the baseline's decks
+took in this run against that one (1.53 for a slice, 1.51 for a column). The
+table gives core-seconds per corner.
 
 | Cell | Transistors | Load | Delay | Constraints | Pins | Leakage | Per corner |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| ir_dffp_c2mos_1, measured | 22 | 4.8 | 7.3 (25 runs) | 11.2 (106 runs) | 0.3 | 6.1 | 30 |
-| ir_col4_c2mos, measured | 88 | 5.8 | 48.6 (25 runs) | 26.7 (43 runs) | 1.8 | 18.2 | 101 |
-| ir_dffp_sleep_1 | 50 | 4.8 | 16.6 | 51.1 (212 runs) | 1.6 | 20.9 | 95 |
-| ir_dffp_header_1 | 40 | 4.8 | 13.3 | 40.9 (212 runs) | 1.3 | 16.3 | 77 |
-| ir_sleepbuf_1 | 30 | 4.8 | 10.0 | none | 0.5 | 6.2 | 22 |
-| ir_col4_sleep | 230 | 5.8 | 127.2 | 139.6 (86 runs) | 9.4 | 95.4 | 377 |
-| ir_col4_header | 190 | 5.8 | 105.0 | 115.3 (86 runs) | 7.8 | 82.4 | 316 |
-| All seven | | | | | | | 1,018 |
+| ir_dffp_c2mos_1, measured | 22 | 8.1 | 17.1 | 112.5 (486 runs) | 0.9 | 9.3 | 148 |
+| ir_col4_c2mos, measured | 88 | 8.7 | 57.1 | 255.7 (299 runs) | 3.5 | 27.4 | 352 |
+| ir_dffp_sleep_1 | 50 | 8.1 | 39.0 | 511.6 (972 runs) | 4.1 | 32.0 | 595 |
+| ir_dffp_header_1 | 40 | 8.1 | 31.2 | 409.3 (972 runs) | 3.3 | 25.0 | 477 |
+| ir_sleepbuf_1 | 30 | 8.1 | 23.4 | none | 1.2 | 9.5 | 42 |
+| ir_col4_sleep | 230 | 8.7 | 149.4 | 1,336.4 (599 runs) | 18.0 | 143.6 | 1,656 |
+| ir_col4_header | 190 | 8.7 | 123.4 | 1,103.9 (599 runs) | 14.9 | 124.1 | 1,375 |
+| All seven | | | | | | | 4,645 |
 
-Both corners take 2,035 core-seconds, 17.0 minutes on 2 cores, against the
-15 minutes of the budget. The two retaining columns take 68% of it: their
-delay tables 23%, their constraint tables 25% and their leakage decks 17%.
-These tables hold the projection back, and the miss is listed in
-signoff/pending.
+Both corners take 9,290 core-seconds, 77 minutes on 2 cores, against the 15
+minutes of the budget. The constraint tables take 80% of it, and those of
+the two retaining columns 53%. These tables hold the projection back, and
+the miss is listed in signoff/pending.
