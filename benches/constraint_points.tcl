@@ -110,11 +110,9 @@ proc constraint_points::table {library name kind} {
     set data [lindex [dict get [cells::get $name] data] 0]
     set pin [liberty::find_pin $cell $data]
     lassign [split $kind _] check edge
-    set found [liberty::find_timing $pin [dict get [cells::get $name] clock] ${check}_rising]
-    if {[llength $found] != 1} {
-        error "$name pin $data has [llength $found] ${check}_rising groups, not one"
-    }
-    set table [liberty::read_table [lindex $found 0] ${edge}_constraint]
+    set timing [liberty::only [liberty::find_timing $pin [dict get [cells::get $name] clock] ${check}_rising] \
+        "${check}_rising timing group" "pin $data of $name"]
+    set table [liberty::read_table $timing ${edge}_constraint]
     liberty::check_axes $library $table {variable_1 related_pin_transition variable_2 constrained_pin_transition}
     return $table
 }
@@ -217,10 +215,6 @@ proc constraint_points::misses {rows} {
 # Run
 # =============================================================================
 
-proc constraint_points::usage {} {
-    return "usage: constraint_points.tcl ?-jobs N? ?-lib DIR?"
-}
-
 proc constraint_points::main {arguments} {
     variable root
     variable limits
@@ -230,29 +224,8 @@ proc constraint_points::main {arguments} {
     variable csv_path
     variable library_dir
 
-    set options {}
-    while {[llength $arguments] > 0} {
-        set arguments [lassign $arguments word]
-        switch -- $word {
-            -jobs {
-                if {[llength $arguments] == 0} {
-                    error "-jobs needs a count\n[usage]"
-                }
-                set arguments [lassign $arguments size]
-                lappend options -jobs $size
-            }
-            -lib {
-                if {[llength $arguments] == 0} {
-                    error "-lib needs a folder\n[usage]"
-                }
-                set arguments [lassign $arguments library_dir]
-            }
-            default {
-                error "unknown option $word\n[usage]"
-            }
-        }
-    }
-    set size [bench::pool_size $options]
+    lassign [bench::take_option $arguments -lib folder $library_dir] library_dir rest
+    set size [bench::pool_size $rest]
     cd $root
     set program [ngspice::program]
     set run [bench::run_name $program]

@@ -93,19 +93,7 @@ namespace eval sleep_order {
 # Netlist from -netlist PATH, and the pool size from the other options.
 proc sleep_order::options {arguments} {
     variable netlist
-    set path $netlist
-    set rest {}
-    while {[llength $arguments] > 0} {
-        set arguments [lassign $arguments option]
-        if {$option eq "-netlist"} {
-            if {[llength $arguments] == 0} {
-                error "-netlist needs a path"
-            }
-            set arguments [lassign $arguments path]
-        } else {
-            lappend rest $option
-        }
-    }
+    lassign [bench::take_option $arguments -netlist path $netlist] path rest
     return [list $path [bench::pool_size $rest]]
 }
 

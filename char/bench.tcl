@@ -47,6 +47,25 @@ proc bench::pool_size {arguments} {
     return $size
 }
 
+# The value of a bench's own option, or the default where it is not given,
+# and the arguments left for pool_size.
+proc bench::take_option {arguments option what default} {
+    set value $default
+    set rest {}
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments word]
+        if {$word eq $option} {
+            if {[llength $arguments] == 0} {
+                error "$option needs a $what"
+            }
+            set arguments [lassign $arguments value]
+        } else {
+            lappend rest $word
+        }
+    }
+    return [list $value $rest]
+}
+
 # Runs the bench's main procedure on the command line when the bench is the
 # script that tclsh was started with, and not when a test sources it.
 proc bench::command_line {script main} {

@@ -233,11 +233,9 @@ proc session::point {sessionName cell corner plan point references} {
     }
 
     set checked [probe $sessionName $cell $corner $plan $kind $clock $data $check]
-    set ratio 0.0
-    if {[dict get $checked good]} {
-        foreach delay [dict get $checked delays] reference $references {
-            set ratio [expr {max($ratio, $delay / $reference)}]
-        }
+    set ratio [search::Degradation [dict create reference $references] $checked]
+    if {$ratio eq ""} {
+        set ratio 0.0
     }
 
     # a search run at the check offset takes the check run's result

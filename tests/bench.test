@@ -94,6 +94,18 @@ test pool-size-unknown {an unknown option is refused} -body {
     sizes_with unset {-cores 2}
 } -returnCodes error -result {unknown option "-cores" (only -jobs N is known)}
 
+test take-option-given {a bench's own option is taken out and the rest left} -body {
+    bench::take_option {-jobs 3 -lib build/lib} -lib folder lib
+} -result {build/lib {-jobs 3}}
+
+test take-option-default {an absent option takes its default} -body {
+    bench::take_option {-jobs 3} -lib folder lib
+} -result {lib {-jobs 3}}
+
+test take-option-no-value {an option without its value is refused} -body {
+    bench::take_option {-jobs 3 -lib} -lib folder lib
+} -returnCodes error -result {-lib needs a folder}
+
 test command-line-run {a bench run as the script runs its main procedure} -body {
     exec [info nameofexecutable] [file join $cases entry.tcl] ok
 } -result {ran with ok}

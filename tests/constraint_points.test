@@ -131,7 +131,7 @@ test interpolate-still-refuses {interpolation alone still refuses a point outsid
 
 test read-no-table {a missing hold group fails} -body {
     constraint_points::read_figure [case_table no_hold.lib] ir_dffp_c2mos_1 hold_rise 1e-10 1e-10
-} -returnCodes error -result {ir_dffp_c2mos_1 pin D has 0 hold_rising groups, not one}
+} -returnCodes error -result {no hold_rising timing group in pin D of ir_dffp_c2mos_1}
 
 test read-swapped-axes {a template with the transitions swapped fails} -body {
     constraint_points::read_figure [case_table swapped_axes.lib] ir_dffp_c2mos_1 setup_rise 1e-10 1e-10
@@ -287,6 +287,10 @@ test misses-both-orders {misses keeps the missing rows whatever their order} -bo
 
 test main-unknown-option {an unknown option fails} -body {
     constraint_points::main {-fast}
-} -returnCodes error -result "unknown option -fast\n[constraint_points::usage]"
+} -returnCodes error -result {unknown option "-fast" (only -jobs N is known)}
+
+test main-lib-without-folder {-lib without its folder fails} -body {
+    constraint_points::main {-jobs 2 -lib}
+} -returnCodes error -result {-lib needs a folder}
 
 cleanupTests
